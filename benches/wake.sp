@@ -1,0 +1,78 @@
+wake step of the auto-zeroed loop filter
+* The run starts in HOLD from reset with t, t' and the resistor nodes preset by .ic to vhold, then goes
+* through WAKE, TRACK, PUMP_OFF, eight cycles of HOLD (50 us) and WAKE. The offset is auto-zeroed in
+* the first HOLD, so every figure below is read after a real auto-zero.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/lf_top.spice
+.param vdd=1.2 vhold=0.6
+.param tref=6.25u tsleep_on=14u tsleep_off=72u
+
+* supplies and references
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+vref vref_src 0 0.4
+rref vref_src vref 200
+iref vdd ibias 2u
+
+* digital pins through kit cells
+vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n {tref/2-2n} {tref})
+xbclk clk_ref clk_src vdig 0 sg13g2_buf_1
+* Icarus sees reset only on a falling edge, so rst_n starts high for 2 ns
+vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 0.5u 0 0.502u {vdd})
+xbrst rst_n rst_src vdig 0 sg13g2_buf_1
+vslp slp_src 0 pwl(0 0 {tsleep_on} 0 {tsleep_on+2n} {vdd} {tsleep_off} {vdd} {tsleep_off+2n} 0)
+xbslp sleep slp_src vdig 0 sg13g2_buf_1
+xbup up 0 vdig 0 sg13g2_buf_1
+xbdn dn 0 vdig 0 sg13g2_buf_1
+xbisel isel 0 vdig 0 sg13g2_buf_1
+xbrsel rsel 0 vdig 0 sg13g2_buf_1
+
+* filter and oscillator input
+xtop vdd 0 ibias vref up dn isel rsel clk_ref rst_n sleep vctrl ready lf_top
+cosc vctrl 0 0.5p
+
+* held nodes start at the held level
+.ic v(vctrl)={vhold} v(xtop.xcore.vout)={vhold} v(xtop.xcore.tp)={vhold} v(xtop.xcore.xfilt.ci)={vhold} v(xtop.xcore.xfilt.rmid)={vhold}
+.ic v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4
+
+.tran 5n 96u 0 20n
+
+.control
+save vdd vctrl vref ready xtop.hold xtop.xcore.tp xtop.xcore.x xtop.xcore.n xtop.xcore.vout xtop.xcore.sr xtop.xcore.st xtop.xcore.sx xtop.xcore.az xtop.xcore.pump_en clk_ref sleep
+run
+let vth = v(vdd)[0] / 2
+
+* phase edges: second hold entry, its end, and the next TRACK
+meas tran thold when v(xtop.hold)=$&vth rise=1 td=10u
+meas tran twake when v(xtop.hold)=$&vth fall=1 td=40u
+meas tran ttrack when v(ready)=$&vth rise=1 td=$&twake
+let tbefore = thold - 10n
+let tend = twake - 10n
+let tread = ttrack - 10n
+let tfrozen = thold + 1u
+
+* step, droop and offsets
+meas tran vt_hold find v(vctrl) at=$&tbefore
+meas tran vt_read find v(vctrl) at=$&tread
+meas tran vtp_start find v(xtop.xcore.tp) at=$&tfrozen
+meas tran vtp_end find v(xtop.xcore.tp) at=$&tend
+meas tran vaz_end find v(xtop.xcore.n) at=$&tend
+meas tran vx_end find v(xtop.xcore.x) at=$&tend
+meas tran vx_track find v(xtop.xcore.x) at=$&tbefore
+meas tran vref_track find v(vref) at=$&tbefore
+meas tran vout_min min v(xtop.xcore.vout) from=$&thold to=$&twake
+meas tran vout_max max v(xtop.xcore.vout) from=$&thold to=$&twake
+let step = 1000 * (vt_read - vt_hold)
+let droop = 1000 * (vtp_end - vtp_start)
+let offraw = 1000 * (vaz_end - vx_end)
+let offres = 1000 * (vx_track - vref_track)
+echo "step_mv = $&step"
+echo "droop_mv = $&droop"
+echo "offset_raw_mv = $&offraw"
+echo "offset_residual_mv = $&offres"
+.endc
+.end

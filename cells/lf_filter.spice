@@ -1,0 +1,32 @@
+* lf_filter: zero resistor, integrating and hold capacitors
+.subckt lf_filter vdd vss x t tp rsel sr sr_b
+
+* integrating capacitor, 4 x 7.5 pF, bottom plates on the summing node
+xci1 ci x cap_cmim w=70.7u l=70.7u ; C_I = 30 pF sets the integrator gain with the pump current
+xci2 ci x cap_cmim w=70.7u l=70.7u
+xci3 ci x cap_cmim w=70.7u l=70.7u
+xci4 ci x cap_cmim w=70.7u l=70.7u
+
+* proportional path capacitor
+xcp t x cap_cmim w=36.5u l=36.5u ; C_p = 2 pF, the pole at 15 times the zero
+
+* summing-node capacitor
+* Holds x within about 0.1 V while a 16 uA pulse outruns the op-amp, so the pump keeps its compliance.
+xcx x vss cap_cmim w=36.5u l=36.5u ; 2 pF
+
+* zero resistor, two equal halves of 650 kOhm
+xrz1 ci rmid vss rppd w=0.5u l=1250u ; 2500 squares at 260 Ohm
+xrz2 rmid tp vss rppd w=0.5u l=1250u
+
+* rsel switch across the second half
+* Long channel because both ends sit at vctrl, 0.4 to 0.8 V; 20 kOhm is under 3% of the half.
+xrsn rmid rsel tp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsp rmid rsel_b tp vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrin rsel_b rsel vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate drive only
+xrip rsel_b rsel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* S_r, between t' and t
+* Small and long: it sits in series with the zero resistor, and its junctions set part of the droop on t'.
+xsrn tp sr t vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsrp tp sr_b t vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends lf_filter

@@ -1,0 +1,13 @@
+* lf_top: auto-zeroed loop filter with its sequencer
+.include lf_core.spice
+.include ../benches/sequencer.spice
+
+.subckt lf_top vdd vss ibias vref up dn isel rsel clk_ref rst_n sleep vctrl ready
+xseq vdd vss clk_ref rst_n sleep hold sr_on pump_on ready lf_sequencer_ams
+xcore vdd vss ibias vref up dn isel rsel hold sr_on pump_on vctrl lf_core
+
+* estimated wire loads from the sequencer
+xwhold hold vss cparasitic c=5f
+xwsron sr_on vss cparasitic c=5f
+xwpon pump_on vss cparasitic c=5f
+.ends lf_top

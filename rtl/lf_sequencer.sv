@@ -1,0 +1,97 @@
+// Loop-filter phase sequencer
+`timescale 1ns/1ps
+
+module lf_sequencer (
+    input  logic clk_ref,
+    input  logic rst_n,
+    input  logic sleep,
+    output logic hold,
+    output logic sr_on,
+    output logic pump_en,
+    output logic ready
+);
+
+    // Gray-coded phases
+    localparam logic [1:0] TRACK    = 2'b00;
+    localparam logic [1:0] PUMP_OFF = 2'b01;
+    localparam logic [1:0] HOLD     = 2'b11;
+    localparam logic [1:0] WAKE     = 2'b10;
+
+    logic [1:0] phase;
+    logic [1:0] phase_next;
+    logic [1:0] hold_count;
+    logic [1:0] hold_count_next;
+    logic       sleep_meta;
+    logic       sleep_sync;
+    logic       pump_q;
+
+    // Synchronise sleep
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            sleep_meta <= 1'b0;
+            sleep_sync <= 1'b0;
+        end else begin
+            sleep_meta <= sleep;
+            sleep_sync <= sleep_meta;
+        end
+    end
+
+    // Count HOLD cycles
+    // The Gray counter steps 00, 01, 11 and saturates, so 11 means two
+    // cycles of HOLD have passed including the current edge. Reset loads 10,
+    // one step earlier, because the cycle in which reset is released can be
+    // short.
+    always_comb begin
+        if (phase != HOLD)
+            hold_count_next = 2'b00;
+        else
+            case (hold_count)
+                2'b10:   hold_count_next = 2'b00;
+                2'b00:   hold_count_next = 2'b01;
+                default: hold_count_next = 2'b11;
+            endcase
+    end
+
+    // Choose next phase
+    always_comb begin
+        case (phase)
+            TRACK:    phase_next = sleep_sync ? PUMP_OFF : TRACK;
+            PUMP_OFF: phase_next = HOLD;
+            HOLD:     phase_next = (!sleep_sync && hold_count_next == 2'b11) ? WAKE : HOLD;
+            WAKE:     phase_next = TRACK;
+        endcase
+    end
+
+    // Register phase and outputs
+    // Every output flop takes its decode of the next phase, which keeps the
+    // outputs free of decode glitches and in step with the phase register.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            phase      <= HOLD;
+            hold_count <= 2'b10;
+            hold       <= 1'b1;
+            ready      <= 1'b0;
+            pump_q     <= 1'b0;
+        end else begin
+            phase      <= phase_next;
+            hold_count <= (phase_next == HOLD) ? hold_count_next : 2'b00;
+            hold       <= (phase_next == HOLD);
+            ready      <= (phase_next == TRACK);
+            pump_q     <= (phase_next == TRACK);
+        end
+    end
+
+    // Release S_r half a cycle into WAKE
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            sr_on <= 1'b0;
+        else
+            sr_on <= (phase != HOLD);
+    end
+
+    // Gate the pump with raw sleep
+    // Sleep cuts the pump directly because a stopped reference would leave
+    // the phase register in TRACK.
+    assign pump_en = pump_q & ~sleep;
+
+endmodule
