@@ -34,7 +34,7 @@ xbdn dn pulse_src vdig 0 sg13g2_buf_1
 
 xtop vdd 0 ibias vref up dn isel_pin rsel_pin clk_ref rst_n sleep vctrl ready lf_top
 cosc vctrl 0 0.5p
-.ic v(vctrl)=0.6 v(xtop.xcore.tp)=0.6 v(xtop.xcore.xfilt.ci)=0.6 v(xtop.xcore.xfilt.rmid)=0.6
+.ic v(vctrl)=0.6 v(xtop.xcore.tp)=0.6 v(xtop.xcore.xfilt.ci)=0.6 v(xtop.xcore.xfilt.rmid)=0.6 v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4 v(xtop.xcore.vout)=0.4
 
 .tran 5n 52u 0 20n
 

@@ -4,7 +4,8 @@ control-voltage increment per known UP and DN sequence
 * from 0.75 V, one a reference cycle, each of 0.4 pC at the selected current, with rsel = isel. The
 * change is read twelve R_z C_p after the last pulse and compared with 8 I t / C. Here t is the pulse
 * width at the pump pin and C the feedback capacitance of a third copy of lf_filter, from the charge
-* that a 0.1 V step between its x and t draws in the same run.
+* that a 0.1 V step between its x and t draws in the same run. The operating point is taken in HOLD,
+* with x, n and vout preset to vref and the held nodes to their start levels by .ic.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -50,35 +51,38 @@ xup vdd 0 ibias1 vref up1 dn1 isel_pin rsel_pin hold sr_on pump_on vctrl1 lf_cor
 xdn vdd 0 ibias2 vref up2 dn2 isel_pin rsel_pin hold sr_on pump_on vctrl2 lf_core
 cosc1 vctrl1 0 0.5p
 cosc2 vctrl2 0 0.5p
-.ic v(vctrl1)=0.45 v(xup.vout)=0.45 v(xup.tp)=0.45 v(xup.xfilt.ci)=0.45 v(xup.xfilt.rmid)=0.45 v(xup.x)=0.4 v(xup.n)=0.4
-.ic v(vctrl2)=0.75 v(xdn.vout)=0.75 v(xdn.tp)=0.75 v(xdn.xfilt.ci)=0.75 v(xdn.xfilt.rmid)=0.75 v(xdn.x)=0.4 v(xdn.n)=0.4
+.ic v(vctrl1)=0.45 v(xup.tp)=0.45 v(xup.xfilt.ci)=0.45 v(xup.xfilt.rmid)=0.45 v(xup.x)=0.4 v(xup.n)=0.4 v(xup.vout)=0.4
+.ic v(vctrl2)=0.75 v(xdn.tp)=0.75 v(xdn.xfilt.ci)=0.75 v(xdn.xfilt.rmid)=0.75 v(xdn.x)=0.4 v(xdn.n)=0.4 v(xdn.vout)=0.4
 
 * feedback capacitance copy, S_r closed and R_z halved so that C_I charges within the run
+* Its switch gates run from the bench supply, so that its step current carries nothing of the IP.
 vcx cx 0 0.4
 vct ct 0 pwl(0 0.5 1u 0.5 1.01u 0.6)
-xfc vdd 0 cx ct ctp vdd vdd 0 lf_filter
+xfc vdig 0 cx ct ctp vdig vdig 0 lf_filter
 
 .tran 5n {tread+1u} 0 20n
 
 .control
-save vdd vctrl1 vctrl2 up1 dn2 isel_pin rsel_pin xup.x xdn.x xup.vout xdn.vout i(vct)
+save vdig vctrl1 vctrl2 up1 dn2 isel_pin rsel_pin xup.x xdn.x xup.vout xdn.vout i(vct)
 run
-let vth = v(vdd)[0] / 2
-let selected = v(isel_pin)[0] > vth
+let vth = v(vdig)[0] / 2
+let selected = v(isel_pin)[0] gt vth
 let current = 4e-6 * (1 + 3 * selected)
-let halved = v(rsel_pin)[0] > vth
+let halved = v(rsel_pin)[0] gt vth
 let rzc = 2e-12 * 1.3e6 / (1 + halved)
 
 * feedback capacitance from the step charge
-* The C_I branch settles as one exponential, so the charge still to come is i(T) tau, with tau from
-* the decay between T - 10 us and T.
+* The C_I branch settles as one exponential on top of the junction leakage of the copy, so the leakage
+* before the step is taken off, and the charge still to come is i(T) tau, with tau from the decay
+* between T - 10 us and T.
 let tend = time[length(time) - 1] - 1e-8
 let tmid = tend - 10u
+meas tran ibase find i(vct) at=0.9u
 meas tran qstep integ i(vct) from=1u to=$&tend
 meas tran iend find i(vct) at=$&tend
 meas tran imid find i(vct) at=$&tmid
-let tau = 10u / ln(imid / iend)
-let cfb = -(qstep + iend * tau) / 0.1
+let tau = 10u / ln((imid - ibase) / (iend - ibase))
+let cfb = -(qstep - ibase * (tend - 1u) + (iend - ibase) * tau) / 0.1
 
 * pulse width at the pump pins
 meas tran tw_up trig v(up1) val=$&vth rise=1 targ v(up1) val=$&vth fall=1

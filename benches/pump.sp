@@ -1,4 +1,4 @@
-* pump: charge-pump up/down mismatch and disabled leakage, DC
+* pump: charge-pump up/down mismatch, idle and disabled leakage, DC
 
 .param vdd=1.2 vout=0.4 isel=0
 .lib cornerMOSlv.lib mos_tt
@@ -35,10 +35,12 @@ xbuf_en pump_en pump_en_in vdd 0 sg13g2_buf_1
 .control
 save vhold#branch vdd
 
-* read the supply level
+* read the supply level and the idle current
 op
 let high = v(vdd)
 set high = "$&high"
+let current = vhold#branch
+set idle = "$&current"
 
 * run up alone, then down alone
 alter vup dc = $high
@@ -51,9 +53,16 @@ op
 let current = vhold#branch
 set i_dn = "$&current"
 
+* return to idle, enabled, from a DN pulse
+alter vdn dc = 0
+op
+let current = vhold#branch
+set idle_after = "$&current"
+
 * disable, with up and dn both high, then both low
 alter ven dc = 0
 alter vup dc = $high
+alter vdn dc = $high
 op
 let current = vhold#branch
 set leak_high = "$&current"
@@ -74,10 +83,16 @@ end
 let i_up_ua = i_up * 1e6
 let i_dn_ua = i_dn * 1e6
 let leak_pa = leak * 1e12
+let idle = $idle
+if abs($idle_after) > abs($idle)
+  let idle = $idle_after
+end
+let idle_pa = idle * 1e12
 echo "i_up_ua = $&i_up_ua"
 echo "i_dn_ua = $&i_dn_ua"
 echo "mismatch_pct = $&mismatch"
 echo "leak_pa = $&leak_pa"
+echo "idle_pa = $&idle_pa"
 .endc
 
 .end

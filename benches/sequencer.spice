@@ -11,15 +11,17 @@ ain [clk_ref rst_n sleep] [clk_d rst_d sleep_d] lf_seq_in
 .model lf_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Run the RTL
-aseq [clk_d rst_d sleep_d] [hold_d sr_on_d pump_on_d ready_d] lf_seq_rtl
+aseq [clk_d rst_d sleep_d] [hold_n_d sr_on_d pump_on_d ready_d] lf_seq_rtl
 .model lf_seq_rtl d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/rtl/lf_sequencer.vvp"]
 
 * Drive analog levels
-aout [hold_d sr_on_d pump_on_d ready_d] [hold_a sr_on_a pump_on_a ready_a] lf_seq_out
+aout [hold_n_d sr_on_d pump_on_d ready_d] [hold_n_a sr_on_a pump_on_a ready_a] lf_seq_out
 .model lf_seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * Buffer every output
-xbuf_hold    hold    hold_a    vdd vss sg13g2_buf_1
+* The RTL drives hold low-active and an inverter restores it. The bridges start low, so the operating
+* point then sees HOLD, the reset state, with the op-amp in unity feedback.
+xinv_hold    hold    hold_n_a  vdd vss sg13g2_inv_1
 xbuf_sr_on   sr_on   sr_on_a   vdd vss sg13g2_buf_1
 xbuf_pump_on pump_on pump_on_a vdd vss sg13g2_buf_1
 xbuf_ready   ready   ready_a   vdd vss sg13g2_buf_1

@@ -37,8 +37,8 @@ cload_pump pump_en 0 20f
 .save v(hold) v(ready) v(az) v(st) v(sr) v(pump_en)
 
 * Reset into HOLD and the first wake
-.meas tran t_reset_hold when v(hold)='vdd/2' rise=1
-.meas tran t_reset_az when v(az)='vdd/2' rise=1
+.meas tran hold_at_reset_v find v(hold) at=1u
+.meas tran az_at_reset_v find v(az) at=1u
 .meas tran t_first_wake when v(hold)='vdd/2' fall=1
 .meas tran t_first_sr when v(sr)='vdd/2' rise=1
 .meas tran t_first_track when v(ready)='vdd/2' rise=1
@@ -46,17 +46,15 @@ cload_pump pump_en 0 20f
 * Sleep and wake
 .meas tran t_pump_gate when v(pump_en)='vdd/2' fall=1
 .meas tran t_pump_off when v(ready)='vdd/2' fall=1
-.meas tran t_hold when v(hold)='vdd/2' rise=2
-.meas tran t_st_open when v(st)='vdd/2' fall=2
-.meas tran t_az_close when v(az)='vdd/2' rise=2
+.meas tran t_hold when v(hold)='vdd/2' rise=1
+.meas tran t_st_open when v(st)='vdd/2' fall=1
+.meas tran t_az_close when v(az)='vdd/2' rise=1
 .meas tran t_wake when v(hold)='vdd/2' fall=2
 .meas tran t_sr_close when v(sr)='vdd/2' rise=2
 .meas tran t_track when v(ready)='vdd/2' rise=2
 .meas tran t_pump_on when v(pump_en)='vdd/2' rise=2
 
 * Phase change times in microseconds
-.meas tran reset_hold_us param='t_reset_hold * 1e6'
-.meas tran reset_az_us param='t_reset_az * 1e6'
 .meas tran first_wake_us param='t_first_wake * 1e6'
 .meas tran first_sr_close_us param='t_first_sr * 1e6'
 .meas tran first_track_us param='t_first_track * 1e6'

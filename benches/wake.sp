@@ -1,7 +1,8 @@
 wake step of the auto-zeroed loop filter
-* The run starts in HOLD from reset with t, t' and the resistor nodes preset by .ic to vhold, then goes
-* through WAKE, TRACK, PUMP_OFF, eight cycles of HOLD (50 us) and WAKE. The offset is auto-zeroed in
-* the first HOLD, so every figure below is read after a real auto-zero.
+* The operating point is taken in HOLD, with the op-amp in unity feedback, x, n and vout preset to
+* vref and t, t' and the resistor nodes to vhold by .ic. Reset keeps HOLD, and the run goes through WAKE, TRACK, PUMP_OFF, eight
+* cycles of HOLD (50 us) and WAKE. The offset is auto-zeroed in the first HOLD, so every figure is read
+* after a real auto-zero.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -36,13 +37,12 @@ xtop vdd 0 ibias vref up dn isel rsel clk_ref rst_n sleep vctrl ready lf_top
 cosc vctrl 0 0.5p
 
 * held nodes start at the held level
-.ic v(vctrl)={vhold} v(xtop.xcore.vout)={vhold} v(xtop.xcore.tp)={vhold} v(xtop.xcore.xfilt.ci)={vhold} v(xtop.xcore.xfilt.rmid)={vhold}
-.ic v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4
+.ic v(vctrl)={vhold} v(xtop.xcore.tp)={vhold} v(xtop.xcore.xfilt.ci)={vhold} v(xtop.xcore.xfilt.rmid)={vhold} v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4 v(xtop.xcore.vout)=0.4
 
-.tran 5n 96u 0 20n
+.tran 5n 96u 0 100n
 
 .control
-save vdd vctrl vref ready xtop.hold xtop.xcore.tp xtop.xcore.x xtop.xcore.n xtop.xcore.vout xtop.xcore.sr xtop.xcore.st xtop.xcore.sx xtop.xcore.az xtop.xcore.pump_en clk_ref sleep
+save vdd vctrl vref ready xtop.hold xtop.xcore.tp xtop.xcore.x xtop.xcore.n xtop.xcore.vout
 run
 let vth = v(vdd)[0] / 2
 
@@ -64,8 +64,8 @@ meas tran vaz_end find v(xtop.xcore.n) at=$&tend
 meas tran vx_end find v(xtop.xcore.x) at=$&tend
 meas tran vx_track find v(xtop.xcore.x) at=$&tbefore
 meas tran vref_track find v(vref) at=$&tbefore
-meas tran vout_min min v(xtop.xcore.vout) from=$&thold to=$&twake
-meas tran vout_max max v(xtop.xcore.vout) from=$&thold to=$&twake
+meas tran vout_min min v(xtop.xcore.vout) from=$&tfrozen to=$&tend
+meas tran vout_max max v(xtop.xcore.vout) from=$&tfrozen to=$&tend
 let step = 1000 * (vt_read - vt_hold)
 let droop = 1000 * (vtp_end - vtp_start)
 let offraw = 1000 * (vaz_end - vx_end)

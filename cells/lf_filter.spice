@@ -12,7 +12,7 @@ xcp t x cap_cmim w=36.5u l=36.5u ; C_p = 2 pF, the pole at 15 times the zero
 
 * summing-node capacitor
 * Holds x within about 0.1 V while a 16 uA pulse outruns the op-amp, so the pump keeps its compliance.
-xcx x vss cap_cmim w=36.5u l=36.5u ; 2 pF
+xcx x vss cap_cmim w=44.7u l=44.7u ; 3 pF
 
 * zero resistor, two equal halves of 650 kOhm
 xrz1 ci rmid vss rppd w=0.5u l=1250u ; 2500 squares at 260 Ohm

@@ -4,14 +4,17 @@
 
 * sink reference, fed 2 uA by ipn
 * The switch replica keeps the reference source at the same Vds as an enabled leg.
+* Every sink switch is a stacked pair, so that the foot between the halves can be parked at vdd while the leg is idle.
 xsink_ref_cascode ipn ncas sink_ref_mid vss sg13_lv_nmos w=8.27u l=3u as=2.812p ad=2.812p ps=17.22u pd=17.22u ; gm/ID 20 at 2 uA, low Vgs leaves room for the stack at 0.30 V
 xsink_ref_source sink_ref_mid ipn sink_ref_tail vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u ; gm/ID 12, Vgs high enough to keep the reference cascode saturated when fast and hot
-xsink_ref_switch sink_ref_tail vdd vss vss sg13_lv_nmos w=0.34u l=0.2u as=0.1156p ad=0.1156p ps=1.36u pd=1.36u ; 10 mV at 2 uA with 0.9 V of gate drive
+xsink_ref_switch sink_ref_tail vdd sink_ref_foot vss sg13_lv_nmos w=0.68u l=0.2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u ; 5 mV at 2 uA with 0.9 V of gate drive, half the stack's 10 mV
+xsink_ref_foot sink_ref_foot vdd vss vss sg13_lv_nmos w=0.68u l=0.2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u ; lower half, 5 mV
 
 * sink unit leg, 4 uA
 xsink_unit_cascode out ncas sink_unit_mid vss sg13_lv_nmos w=8.27u l=3u as=2.812p ad=2.812p ps=17.22u pd=17.22u m=2 ; two reference fingers
 xsink_unit_source sink_unit_mid sink_gate_unit sink_unit_tail vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u m=2 ; two reference fingers, one draw per unit
-xsink_unit_switch sink_unit_tail up_unit vss vss sg13_lv_nmos w=0.34u l=0.2u as=0.1156p ad=0.1156p ps=1.36u pd=1.36u m=2 ; same drop as the replica
+xsink_unit_switch sink_unit_tail up_unit sink_unit_foot vss sg13_lv_nmos w=0.68u l=0.2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u m=2 ; same drop as the replica
+xsink_unit_foot sink_unit_foot up_unit vss vss sg13_lv_nmos w=0.68u l=0.2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u m=2 ; same drop as the replica
 
 * sink 3-unit leg, 12 uA with isel
 * Each unit source is its own instance, so that it mismatches on its own. The cascode and switch copies share one draw, which moves the current little.
@@ -19,7 +22,8 @@ xsink_leg_cascode out ncas sink_leg_mid vss sg13_lv_nmos w=8.27u l=3u as=2.812p 
 xsink_leg_source1 sink_leg_mid sink_gate_leg sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u m=2 ; unit 1 of 3
 xsink_leg_source2 sink_leg_mid sink_gate_leg sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u m=2 ; unit 2 of 3
 xsink_leg_source3 sink_leg_mid sink_gate_leg sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u m=2 ; unit 3 of 3
-xsink_leg_switch sink_leg_tail up_leg vss vss sg13_lv_nmos w=0.34u l=0.2u as=0.1156p ad=0.1156p ps=1.36u pd=1.36u m=6 ; same drop as the replica
+xsink_leg_switch sink_leg_tail up_leg sink_leg_foot vss sg13_lv_nmos w=0.68u l=0.2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u m=6 ; same drop as the replica
+xsink_leg_foot sink_leg_foot up_leg vss vss sg13_lv_nmos w=0.68u l=0.2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u m=6 ; same drop as the replica
 
 * source reference, drained 2 uA by ipp
 xsource_ref_cascode ipp pcas source_ref_mid vdd sg13_lv_pmos w=2.11u l=1u as=0.7174p ad=0.7174p ps=4.9u pd=4.9u ; gm/ID 12 at 2 uA, narrow to keep the junction leakage at out low
@@ -54,10 +58,10 @@ xsource_leg_pass_p ipp enable_leg_b source_gate_leg vdd sg13_lv_pmos w=0.5u l=0.
 xsource_leg_clamp source_gate_leg enable_leg vdd vdd sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the gate at vdd
 
 * leg parking
-* A disabled sink leg has its tail pulled to vdd, so that the source device is reverse-biased instead of sitting at Vgs = 0 above a leaky switch.
+* A sink switch that is off, idle or disabled, has its foot pulled to vdd. The upper half then sees a negative Vgs from either end and leaks next to nothing into the tail, so the tail settles at the mid node and the source draws no current from out.
 * A disabled source leg has its mid node pulled to vss, so that the junction leakage of that node drains to vss instead of through the cascode to out.
-xsink_unit_park sink_unit_tail pump_en vdd vdd sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no DC current, small load on the tail
-xsink_leg_park sink_leg_tail enable_leg vdd vdd sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no DC current, small load on the tail
+xsink_unit_park sink_unit_foot up_unit vdd vdd sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries only the lower half's leakage, small load on the foot
+xsink_leg_park sink_leg_foot up_leg vdd vdd sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries only the lower half's leakage, small load on the foot
 xsource_unit_park source_unit_mid enable_b vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no DC current, small load on the mid node
 xsource_leg_park source_leg_mid enable_leg_b vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no DC current, small load on the mid node
 
@@ -95,6 +99,32 @@ xdn_leg_nand_n1 dn_leg_b dn dn_leg_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17
 xdn_leg_nand_n2 dn_leg_stack enable_leg vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
 xdn_leg_nand_p1 dn_leg_b dn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
 xdn_leg_nand_p2 dn_leg_b enable_leg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
+
+* gate charge compensation
+* A source turning on draws its channel charge from its gate line and would start each pulse short. The switch gate edge returns that charge through these capacitors.
+xsink_unit_compensate up_unit sink_gate_unit cap_cmim w=1.53u l=1.53u ; 3.5 fF, 1.75 fF a finger, set with the pump_charge testbench
+xsink_leg_compensate up_leg sink_gate_leg cap_cmim w=2.65u l=2.65u ; 10.5 fF, 1.75 fF a finger
+xsource_unit_compensate dn_unit_b source_gate_unit cap_cmim w=2.58u l=2.58u ; 10 fF, 5 fF a finger, set with the pump_charge testbench
+xsource_leg_compensate dn_leg_b source_gate_leg cap_cmim w=4.47u l=4.47u ; 30 fF, 5 fF a finger
+
+* gate decoupling
+* Each cap is the same type as the source it holds and sits at its Vgs, so that it tracks it over corners and its gate leakage stays near 1 nA when fast and hot.
+xsink_unit_decouple vss sink_gate_unit vss vss sg13_lv_nmos w=11.85u l=11.85u as=4.029p ad=4.029p ps=24.38u pd=24.38u ; 1 pF at the source finger's Vgs
+xsink_leg_decouple vss sink_gate_leg vss vss sg13_lv_nmos w=11.85u l=11.85u as=4.029p ad=4.029p ps=24.38u pd=24.38u ; 1 pF
+xsource_unit_decouple vdd source_gate_unit vdd vdd sg13_lv_pmos w=11.38u l=11.38u as=3.869p ad=3.869p ps=23.44u pd=23.44u ; 1 pF at the source finger's Vgs
+xsource_leg_decouple vdd source_gate_leg vdd vdd sg13_lv_pmos w=11.38u l=11.38u as=3.869p ad=3.869p ps=23.44u pd=23.44u ; 1 pF
+
+* cascode line decoupling
+* The pcas line is held stiff, while ncas gets 0.1 pF only, because its dip during an UP pulse offsets the charge that the sink tail takes from out after the pulse.
+xpcas_decouple vdd pcas vdd vdd sg13_lv_pmos w=13.67u l=13.67u as=4.648p ad=4.648p ps=28.02u pd=28.02u ; 2 pF, cascode gate kick would squeeze the source Vds during DN
+xncas_decouple vss ncas vss vss sg13_lv_nmos w=3.44u l=3.44u as=1.17p ad=1.17p ps=7.56u pd=7.56u ; 0.1 pF, set with the pump_charge testbench
+
+* source tail rest
+* Between DN pulses each PMOS tail is held at its own gate. The tail and channel charge of a finished pulse then goes to the gate line instead of out, and every pulse starts from the same tail voltage. The series device opens the path while the leg is disabled.
+xsource_unit_rest source_unit_tail dn_unit_b source_unit_rest_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries no DC current
+xsource_unit_rest_enable source_unit_rest_mid pump_en source_gate_unit vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries no DC current
+xsource_leg_rest source_leg_tail dn_leg_b source_leg_rest_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries no DC current
+xsource_leg_rest_enable source_leg_rest_mid enable_leg source_gate_leg vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries no DC current
 
 * wire loads
 xwire_out out vss cparasitic c=10f

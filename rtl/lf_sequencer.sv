@@ -5,7 +5,7 @@ module lf_sequencer (
     input  logic clk_ref,
     input  logic rst_n,
     input  logic sleep,
-    output logic hold,
+    output logic hold_n,
     output logic sr_on,
     output logic pump_en,
     output logic ready
@@ -65,17 +65,18 @@ module lf_sequencer (
     // Register phase and outputs
     // Every output flop takes its decode of the next phase, which keeps the
     // outputs free of decode glitches and in step with the phase register.
+    // Hold is active low, so that all outputs low is the reset state, HOLD.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= HOLD;
             hold_count <= 2'b10;
-            hold       <= 1'b1;
+            hold_n     <= 1'b0;
             ready      <= 1'b0;
             pump_q     <= 1'b0;
         end else begin
             phase      <= phase_next;
             hold_count <= (phase_next == HOLD) ? hold_count_next : 2'b00;
-            hold       <= (phase_next == HOLD);
+            hold_n     <= (phase_next != HOLD);
             ready      <= (phase_next == TRACK);
             pump_q     <= (phase_next == TRACK);
         end

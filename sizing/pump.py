@@ -1,5 +1,6 @@
 """Sizing of lf_pump and lf_bias from the gm/ID tables."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -16,6 +17,10 @@ SWITCH_LENGTH_UM = 0.2
 SWITCH_DROP = 0.01
 SWITCH_GATE_DRIVE = 0.9
 
+# Each NMOS switch is a stacked pair, so that an idle sink tail sees no switch leakage. The foot between
+# the two is pulled to vdd while the switch is off, and each half takes half the drop.
+STACKED_SWITCH = {"nmos": True, "pmos": False}
+
 # The sink shift is kept low so that the sink cascode stays saturated with 0.30 V at out.
 SINK_CASCODE_SHIFT = 0.15
 SOURCE_CASCODE_SHIFT = 0.2
@@ -28,6 +33,18 @@ SMALL_LENGTH_UM = 0.2
 LOGIC_NMOS_UM = 0.5
 LOGIC_PMOS_UM = 1.0
 LOGIC_LENGTH_UM = 0.13
+
+# The switch gate that falls as a PMOS leg turns on (rises for NMOS) feeds this charge back onto the
+# source gate. Both values are per source finger and come from the pump_charge testbench, the PMOS one
+# at typical and the NMOS one over the three corners after the switch stack was added.
+COMPENSATION_PER_FINGER = {"nmos": 1.75e-15, "pmos": 5e-15}
+CMIM_PER_UM2 = 1.5e-15
+DECOUPLING = 1e-12
+DECOUPLING_LENGTH_UM = 3.0
+
+# The PMOS cascode line is held stiff. The NMOS one is left partly soft, because its dip during an UP
+# pulse offsets the charge that the sink tail hands to out after the pulse.
+CASCODE_DECOUPLING = {"pmos": 2e-12, "nmos": 0.1e-12}
 
 # kind, L um, gm/ID, table |Vds|
 SOURCE = {"nmos": ("nmos", 2.0, 12, 0.15), "pmos": ("pmos", 2.0, 12, 0.15)}
@@ -44,10 +61,10 @@ def current_at(tables, kind, length_um, vgs, vds=0.15):
     raise ValueError(f"{kind} L = {length_um} um: Vgs {vgs} V is outside the table")
 
 
-def switch_width(tables, kind, current):
-    """Width that drops SWITCH_DROP at this current, from the chord conductance at |Vds| = 0.15 V."""
+def switch_width(tables, kind, current, drop):
+    """Width that drops this voltage at this current, from the chord conductance at |Vds| = 0.15 V."""
     siemens_per_um = current_at(tables, kind, SWITCH_LENGTH_UM, SWITCH_GATE_DRIVE) / 0.15
-    return current / (siemens_per_um * SWITCH_DROP)
+    return current / (siemens_per_um * drop)
 
 
 def size_fingers(tables):
@@ -58,7 +75,8 @@ def size_fingers(tables):
             kind, length, gm_id, vds = choice[side]
             width, point = width_for(tables, kind, length, gm_id, FINGER, vds)
             fingers[(side, role)] = (round(width, 2), length, gm_id, point)
-        fingers[(side, "switch")] = (round(switch_width(tables, side, FINGER), 2), SWITCH_LENGTH_UM, None, None)
+        drop = SWITCH_DROP / 2 if STACKED_SWITCH[side] else SWITCH_DROP
+        fingers[(side, "switch")] = (round(switch_width(tables, side, FINGER, drop), 2), SWITCH_LENGTH_UM, None, None)
     return fingers
 
 
@@ -69,8 +87,9 @@ def pump_rows(fingers):
 
     # build each stack from reference fingers
     for side, prefix in (("nmos", "sink"), ("pmos", "source")):
-        for role in ("switch", "source", "cascode"):
-            width, length, gm_id, _ = fingers[(side, role)]
+        roles = ("foot", "switch", "source", "cascode") if STACKED_SWITCH[side] else ("switch", "source", "cascode")
+        for role in roles:
+            width, length, gm_id, _ = fingers[(side, "switch" if role == "foot" else role)]
             rows.append((f"{prefix}_ref_{role}", width, length, gm_id, FINGER, 1))
             rows.append((f"{prefix}_unit_{role}", width, length, gm_id, UNIT, unit_fingers))
             if role == "source":
@@ -79,11 +98,16 @@ def pump_rows(fingers):
             else:
                 rows.append((f"{prefix}_leg_{role}", width, length, gm_id, LEG_UNITS * UNIT, LEG_UNITS * unit_fingers))
 
-    # add gate steering and tail parking
+    # add gate steering and parking
     for prefix in ("sink", "source"):
         for leg in ("unit", "leg"):
             for role in ("pass_n", "pass_p", "clamp", "park"):
                 rows.append((f"{prefix}_{leg}_{role}", SMALL_UM, SMALL_LENGTH_UM, None, 0.0, 1))
+
+    # add the PMOS tail rest switches
+    for leg in ("unit", "leg"):
+        for role in ("rest", "rest_enable"):
+            rows.append((f"source_{leg}_{role}", LOGIC_NMOS_UM, LOGIC_LENGTH_UM, None, 0.0, 1))
 
     # add the decode gates
     rows.append(("logic_n", LOGIC_NMOS_UM, LOGIC_LENGTH_UM, None, 0.0, 1))
@@ -126,6 +150,41 @@ def bias_resistors():
     return rows
 
 
+def gate_capacitance_per_um2(tables, kind, vgs):
+    """Gate capacitance per um2 of a long device at this Vgs, from the table's gm and fT."""
+    points = tables[(kind, DECOUPLING_LENGTH_UM, 0.15)]
+    point = min(points, key=lambda candidate: abs(candidate.vgs - vgs))
+    return point.gm_id * point.id_per_um / (2 * math.pi * point.ft_hz) / DECOUPLING_LENGTH_UM
+
+
+def capacitor_rows(tables, fingers):
+    """Rows of name, device, W um, L um, farads for the gate-line capacitors of lf_pump."""
+    rows = []
+    unit_fingers = round(UNIT / FINGER)
+
+    # size the compensation capacitors per leg
+    for side, prefix in (("nmos", "sink"), ("pmos", "source")):
+        for leg, count in (("unit", unit_fingers), ("leg", LEG_UNITS * unit_fingers)):
+            farads = COMPENSATION_PER_FINGER[side] * count
+            side_um = round(math.sqrt(farads / CMIM_PER_UM2), 2)
+            rows.append((f"{prefix}_{leg}_compensate", "cap_cmim", side_um, side_um, farads))
+
+    # size the decoupling capacitors at the Vgs of the source fingers they hold
+    for prefix, kind in (("sink", "nmos"), ("source", "pmos")):
+        vgs = fingers[(kind, "source")][3].vgs
+        side_um = round(math.sqrt(DECOUPLING / gate_capacitance_per_um2(tables, kind, vgs)), 2)
+        for leg in ("unit", "leg"):
+            rows.append((f"{prefix}_{leg}_decouple", kind, side_um, side_um, DECOUPLING))
+
+    # size the cascode line capacitors at the cascode gate's distance from its rail
+    for name, kind, shift in (("ncas_decouple", "nmos", SINK_CASCODE_SHIFT), ("pcas_decouple", "pmos", SOURCE_CASCODE_SHIFT)):
+        vgs = fingers[(kind, "cascode")][3].vgs + shift
+        farads = CASCODE_DECOUPLING[kind]
+        side_um = round(math.sqrt(farads / gate_capacitance_per_um2(tables, kind, vgs)), 2)
+        rows.append((name, kind, side_um, side_um, farads))
+    return rows
+
+
 def main(tables):
     fingers = size_fingers(tables)
 
@@ -136,14 +195,17 @@ def main(tables):
             print(f"  {side} {role}: Vgs {point.vgs:.3f} V, gain {point.gain:.0f}, fT {point.ft_hz / 1e6:.0f} MHz")
 
     # print one line per device
-    print(f"{'device':20s} {'W um':>7s} {'L um':>6s} {'gm/ID':>6s} {'ID uA':>7s} {'copies':>6s}")
+    print(f"{'device':24s} {'W um':>7s} {'L um':>6s} {'gm/ID':>6s} {'ID uA':>7s} {'copies':>6s}")
     for title, rows in (("lf_pump", pump_rows(fingers)), ("lf_bias", bias_rows(fingers))):
         print(title)
         for name, width, length, gm_id, current, copies in rows:
             ratio = f"{gm_id:6.0f}" if gm_id else f"{'-':>6s}"
-            print(f"{name:20s} {width:7.2f} {length:6.2f} {ratio} {current * 1e6:7.2f} {copies:6d}")
+            print(f"{name:24s} {width:7.2f} {length:6.2f} {ratio} {current * 1e6:7.2f} {copies:6d}")
     for name, width, length, ohms in bias_resistors():
-        print(f"{name:20s} {width:7.2f} {length:6.1f} {'rppd':>6s} {ohms / 1e3:6.0f}k")
+        print(f"{name:24s} {width:7.2f} {length:6.1f} {'rppd':>6s} {ohms / 1e3:6.0f}k")
+    print("lf_pump capacitors")
+    for name, device, width, length, farads in capacitor_rows(tables, fingers):
+        print(f"{name:24s} {width:7.2f} {length:6.2f} {device:>9s} {farads * 1e15:6.1f}f")
 
 
 if __name__ == "__main__":

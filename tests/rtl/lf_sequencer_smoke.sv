@@ -8,7 +8,8 @@ module lf_sequencer_smoke;
     logic clk_ref = 1'b0;
     logic rst_n   = 1'b1;
     logic sleep   = 1'b0;
-    logic hold, sr_on, pump_en, ready;
+    logic hold_n, sr_on, pump_en, ready;
+    wire  hold = ~hold_n;
     int   failures = 0;
 
     lf_sequencer dut (.*);
@@ -29,7 +30,7 @@ module lf_sequencer_smoke;
     // Reduce with XOR because $isunknown on a concatenation can return 1 for
     // known bits in this Icarus.
     function automatic logic outputs_known();
-        return (^{hold, sr_on, pump_en, ready}) !== 1'bx;
+        return (^{hold_n, sr_on, pump_en, ready}) !== 1'bx;
     endfunction
 
     // Record every phase change

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan of the loop filter was reviewed before any circuit was drawn, by reading the specification and the
+plan and working concrete cases through them by hand. A second reading of the plan added five cases (C1 to
+C5) after the first circuits existed. Each finding below is a failing case that the plan had, with the fix
+that the design carries and the run that covers it in this project. "CI" means that ``signoff run
+signoff/azlf.toml`` runs it at every landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - HOLD opened S_t and S_az together, so the op-amp ran open-loop, its output railed, and S_t leaked
+       1.3 to 40 mV of droop in 50 us at 85 C, fast corner, 0.8 V held.
+     - HOLD and auto-zero are one phase. lf_phases opens S_r, then S_t, then closes S_x, then S_az, so the
+       output sits at vref through the whole hold.
+     - hold_droop at the fast corner at 0.4, 0.6 and 0.8 V (CI, at most 0.079 mV). The wake bench prints
+       vout_min and vout_max over HOLD, from 1 us after hold entry. Both read 0.4002 V at 0.6 V held on
+       every corner.
+   * - R2
+     - serious
+     - At ss, 1.08 V, -40 C a minimum-length transmission gate does not conduct from 0.42 to 0.64 V, and
+       S_az and S_x had 15 mV of overdrive.
+     - S_t, S_r and the rsel switch are L = 1 um transmission gates. S_az and S_x are NMOS of L = 0.3 and
+       0.4 um.
+     - opamp_gain and opamp_phase_margin at vctrl 0.4, 0.6 and 0.8 V on every corner (CI). The project's
+       rows switch_ron_az, switch_ron_x and switch_ron_t hold the on-resistance limits of the slow corner at
+       every corner (CI). The sweep at the crossings outside CI has not been run yet.
+   * - R3
+     - serious
+     - A weak wake path could not be both stable and isolating, and slewing the output through R_z left
+       1.5 mV at the read.
+     - S_r keeps the R_z and C_I branch apart from hold entry until the falling clock edge half a cycle into
+       WAKE, so the loop closes through C_p alone.
+     - The loop bench prints pm_deg for the WAKE configuration too (CI). wake_step at 0.4, 0.6 and 0.8 V
+       (CI, on the schematic).
+   * - R4
+     - serious
+     - A 100 ns pulse at 16 uA put 1.6 pC on C_p, clipped the output and drove x out of the pump's
+       compliance, so the increment came out 15 to 55% short.
+     - Every pulse carries 0.4 pC (100 ns at 4 uA, 25 ns at 16 uA), UP from 0.45 V and DN from 0.75 V.
+     - increment_up and increment_down at both currents and every corner (CI). The bench prints the extremes
+       of x and vout, and voids both figures when x leaves 0.30 to 0.50 V. increment_down still misses
+       with isel = 1 (5.8% at the fast corner) and stands in signoff/pending.
+   * - R5
+     - serious
+     - In TRACK, n and x have no DC path, so the operating point was set by gmin and the broken-loop gain
+       read zero.
+     - The loop and noise benches set the operating point with 1 TH inductors and a source that places vout
+       at vctrl, and read the loop gain with a probe at the inverting input.
+     - opamp_gain and opamp_phase_margin (CI). The loop bench prints vout_op and zeroes every figure when
+       vout is not at vctrl.
+   * - R6
+     - serious
+     - A disabled pump with its switches at Vgs = 0 leaked about 10 nA at 85 C, fast corner, which WAKE
+       integrates onto the control voltage.
+     - pump_en low pulls the current-source gates to their rails and also gates the switches and parks the
+       inner nodes.
+     - The project's row pump_disabled_leakage, under 0.5 nA at every corner and output level (CI).
+   * - R7
+     - serious
+     - Five phases cannot form a single-step Gray cycle, so a two-bit step passed through AUTO_ZERO for a
+       moment.
+     - Four phases in a 2-bit Gray cycle, every output registered from its decode, reset into HOLD.
+     - The Icarus smoke test in ``make test`` (reset into HOLD, no unknown output, all four phases in Gray
+       order). The full sequencer_bench with sleep and reset in every phase is not built yet.
+   * - R8
+     - serious
+     - With the sampling delay of the 160 kHz reference, 16 uA with R_z / 2 keeps about 25 degrees of
+       multiplier margin, and 16 uA with the full R_z is past the stability limit.
+     - The datasheet recommends isel = rsel, and the increment bench ties them.
+     - The model bench's table of margins is not built yet.
+   * - R9
+     - serious
+     - The wake sequence needs 14 reference cycles, not 12, so the read fell outside the planned run.
+     - The wake bench runs 96 us: reset into HOLD, WAKE, TRACK, PUMP_OFF, 50 us of HOLD and WAKE. The
+       planted circuit fault aims at pump_mismatch, a DC bench.
+     - One wake run took 57, 58 and 55 s of one core at the typical, slow and fast corners (three runs
+       side by side under ``signoff sim``). The whole ``signoff run`` took 810 s on 8 cores.
+   * - R10
+     - minor
+     - R_z of 1.3 MOhm in 0.5 um rppd is 2.5 mm of line.
+     - Kept at 0.5 um (two halves of 1250 um), because R_z sets a zero, not a ratio.
+     - The model's margins at res wcs and bcs are not built yet.
+   * - R11
+     - minor
+     - If the reference stops as sleep rises, the sequencer never leaves TRACK and the pump stays enabled.
+     - The RTL gates pump_en with the raw sleep input.
+     - Not covered yet: the stopped-clock case belongs to the sequencer_bench, which is not built.
+   * - C1
+     - serious
+     - The multiplier sleeps while clk_ref runs, so a plain PFD raises UP at the next reference edge and
+       holds it. TRACK then enables the pump onto a pulse of about half a cycle, 12.5 pC or 0.39 V on
+       32 pF, after the wake step has been read.
+     - Not fixed in the circuit. The README requires that ready low holds the PFD and the feedback divider
+       in reset. Keeping the pump off until up and dn have both been low needs up and dn in lf_phases.
+     - Still open, and listed in signoff/pending. A wake run with UP high through HOLD is not built.
+   * - C2
+     - serious
+     - In TRACK, n floats on C_az, and leakage there moves x. At hold entry C_I stores vctrl minus the
+       drifted x, and HOLD returns x to vref, so the whole drift appears in the wake step.
+     - The gate-leaking dummy on n was removed (see the design note on it). The input pair still leaks
+       13.5 pA into n at 85 C, fast corner, which is 6.8 mV/ms on the 2 pF of C_az. A periodic re-zero by
+       the sequencer is not built.
+     - Still open, and listed in signoff/pending. The wake bench prints offset_residual_mv after three
+       cycles of TRACK.
+   * - C3
+     - serious
+     - If clk_ref stops after sleep rises, the filter stays in PUMP_OFF or TRACK with C_I connected to a
+       disabled pump whose leakage drifts the control voltage.
+     - Not fixed in the logic. The README requires that clk_ref runs until hold is reached.
+     - Still open, and listed in signoff/pending.
+   * - C4
+     - serious
+     - Read three R_z C_p after the last pulse, the increment still holds about 8% of the proportional step,
+       so a perfect circuit would read +8%.
+     - The increment bench reads twelve R_z C_p after the last pulse, at the selected R_z.
+     - increment_up and increment_down (CI).
+   * - C5
+     - serious
+     - At 16 uA the op-amp cannot follow a 25 ns pulse, so x dips by about 0.13 V, to the edge of the pump's
+       compliance.
+     - lf_filter adds 3 pF from x to vss. 2 pF was not enough once the pump delivered its full 16 uA
+       within 25 ns (x fell to 0.297 V), so C_az went from 3 to 2 pF to keep the MIM of the IP at
+       39.8 pF.
+     - increment_up and increment_down print xup_min and xdn_max, and void the figure outside 0.30 to
+       0.50 V (CI). x stays within 0.31 to 0.49 V at typical and fast with isel = 1.

@@ -17,4 +17,6 @@ Gating the switches with the enables as well did not help enough. The tail node 
 | Source mid nodes pulled to vss when disabled (xsource_unit_park, xsource_leg_park) | that junction leakage goes to vss, and the PMOS cascode is reverse-biased |
 | PMOS cascode at gm/ID 12 (2.11 um instead of 6.99 um a finger) | less drain junction at out |
 
-The net disabled current is now about 100 pA sourced into out at the fast corner, and about 1 pA or less at the typical and slow corners. The parking devices carry no current while the pump is enabled. Note that the leakage of a parked sink switch now runs from vdd to vss, so it shows up in the supply current, not at out.
+The net disabled current is now about 100 pA sourced into out at the fast corner, and about 1 pA or less at the typical and slow corners. The source parking devices carry no current while the pump is enabled. Note that the leakage of a parked sink switch runs from vdd to vss, so it shows up in the supply current, not at out.
+
+The sink parking has since moved. Each sink switch is now a stacked pair, and the park device holds the foot between the two halves at vdd whenever the switch is off, enabled or not (see Charge pump: leakage while enabled and idle). A disabled sink leg still has its gate at vss and no leaky switch below its tail, so the disabled figures are unchanged.

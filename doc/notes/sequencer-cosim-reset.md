@@ -8,4 +8,4 @@ The bridge hands Icarus an input only when it changes. A level that is low from 
 
 ## Fix
 
-Your deck must give rst_n a real falling edge. The sequencer benches hold rst_n high for 2 ns and then assert it, so hold rises about 2 ns into the run. Note that the outputs of lf_sequencer_ams are still 0 during the operating point and those first nanoseconds. A bench that starts in HOLD with its nodes preset by .ic will therefore see one hold-entry sequence from lf_phases within the first 100 ns.
+Your deck must give rst_n a real falling edge. The sequencer benches hold rst_n high for 2 ns and then assert it. The outputs of lf_sequencer_ams are 0 during the operating point and those first nanoseconds, so the RTL drives hold low-active (hold_n) and the wrapper inverts it with a kit inverter. All outputs at 0 is then the reset state, HOLD, in the operating point too. The op-amp sits in unity feedback there, which also made the operating point of the wake testbench converge on a mismatch sample at the slow corner where the TRACK positions had failed.

@@ -1,0 +1,142 @@
+# Auto-zeroed loop filter for IHP SG13G2
+
+This IP is the charge pump and active loop filter of a duty-cycled clock multiplier on IHP SG13G2. The multiplier locks to a 160 kHz reference and then sleeps while the filter holds its control voltage (vctrl) on a 30 pF integrating capacitor. During hold the op-amp is placed in unity feedback and stores its offset on a 2 pF input capacitor, so that the summing node returns to the reference within a fraction of a millivolt when the loop closes again. The figure that matters is the wake step: vctrl one reference cycle after the loop closes, minus its value when hold began. Every device is sg13_lv at 1.08 to 1.32 V and -40 to 85 C, and a small SystemVerilog sequencer places the phases against the reference clock.
+
+```
+ ibias -> [lf_bias] ==bias==> [lf_pump] <- up, dn, isel, pump_en
+                                  |
+                                  x ---[S_x]--- vref          (3 pF to vss on x)
+                                  |
+               +------------------+--------------------------+
+               |                  |                          |
+              C_az               C_p            C_I -- R_z -- t' --[S_r]--+
+               |                  |             (lf_filter, rsel)         |
+               n                  +---------------------------------------+-- t = vctrl -> 0.5 pF
+               |                                                          |
+   vref -(+) [lf_opamp_core] --- vout -------------------------[S_t]------+
+         (-)       |
+          n -------+-----[S_az]------ vout
+
+ clk_ref, rst_n, sleep -> [lf_sequencer] -> hold, sr_on, pump_on -> [lf_phases] -> switch gates, pump_en
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (cells/ with estimated wire loads), simulated by one run of `signoff run signoff/azlf.toml` at the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). No layout is drawn yet, so no figure is extracted, and the specification's rows that name extracted transistors are met on the schematic only. Wake rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+
+| Row | Figure | Limit | Typical | Worst corner | Status |
+|---|---|---|---|---|---|
+| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.56 mV | (typical only) | met |
+| function | the same at every corner | within 2 mV | 0.56 mV | 0.67 mV, fast | met |
+| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 1.58 mV at 0.8 V | 1.58 mV, typical and fast at 0.8 V | met on the schematic; layout open |
+| wake_step_stretch | the same | within 1 mV (stretch) | 1.58 mV | 1.58 mV | missed, gates nothing |
+| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -5.6 to 9.2 mV | -5.8 to 9.5 mV, slow | reported |
+| offset_after_autozero | x minus vref in TRACK, 3 sigma | reported | 0.27 to 0.33 mV | 0.40 mV, fast | reported |
+| hold_droop | change of t' over 50 us of HOLD, fast corner | within 0.5 mV | (fast only) | 0.079 mV at 0.4 V | met on the schematic; layout open |
+| opamp_gain | op-amp DC gain in the loop | at least 66 dB | 82.1 dB | 79.4 dB, slow, 0.8 V | met on the schematic; layout open |
+| opamp_phase_margin | loop margin in TRACK and WAKE | at least 55 deg | 79.3 deg | 77.9 deg, fast | met on the schematic; layout open |
+| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 78.5 deg | 73.9 deg, fast | met |
+| pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.03 to 0.17% | 0.44%, fast | met |
+| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 2.5% (isel 0), 0.9% (isel 1) | 4.2%, fast, isel 0 | met |
+| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 2.7% (isel 0), 5.7% (isel 1) | 5.8%, fast, isel 1 | missed, pending |
+| supply_current | supply current while tracking | at most 200 uA | 46.8 uA | (typical only) | met |
+| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.2 nV/rtHz | 47.5 nV/rtHz, fast | missed, gates nothing |
+| model_agreement | model against transistors, wake step | within 0.5 mV | | | pending: no model yet |
+| sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | | | pending: smoke test only |
+| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer | no violation, no negative slack | | | pending: no flow yet |
+
+The project adds rows of its own for the budgets of the architecture:
+
+| Row | Figure | Limit | Typical | Worst corner | Status |
+|---|---|---|---|---|---|
+| phases_gap | least gap between ordered switch edges | at least 5 ns | 19.5 ns | 18.4 ns, fast | met |
+| switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 3.9, 3.4 kOhm | 7.4, 5.5 kOhm, slow | met |
+| switch_ron_t | on-resistance of S_t over 0.4 to 0.8 V | at most 20 kOhm | 5.8 kOhm | 11.2 kOhm, slow | met |
+| pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | under 1 pA | 100 pA, fast | met |
+| pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | about 1 pA | 102 pA, fast | met |
+| pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -2.4% | 2.5% fast, -1.7% slow (UP); -2.4% typical (DN) | met |
+
+One wake run takes 55 to 58 s of one core at each corner (three runs side by side under `signoff sim`), and the whole sign-off run took 810 s on 8 cores. What is not built yet, and every row that is missed, stands in signoff/pending, which CI prints.
+
+## Tools
+
+The project needs these tools on the path; the machine image provides them, and `.ci/run` installs the Python test runner.
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off. It runs every bench at every corner and judges each row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
+| ngspice 45 with d_cosim | Benches, with the sequencer co-simulated on Icarus |
+| Icarus Verilog 13 | The sequencer, compiled for d_cosim, and its smoke test |
+| Python 3 with pytest | Sizing from the gm/ID tables, and the project's own tests |
+
+## Build and test
+
+Run these from the top of the repository, with the PDK in `$PDK_ROOT`:
+
+```
+make          # gm/ID tables, device sizes, the sequencer, and the wake step at typical
+make test     # own tests, the sequencer smoke test, then signoff run on each configuration
+```
+
+`make` prints the sizes that the cells carry, then the wake figures of one run at the typical corner with 0.6 V held. `make test` ends with the sign-off verdict of `signoff/azlf.toml`.
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for every block |
+| ibias | input | 2 uA into the pin | reference current, sunk by an NMOS diode |
+| vref | input | 0.40 V | op-amp non-inverting input and hold clamp |
+| up, dn | input | CMOS | phase-detector pulses; up raises vctrl |
+| isel | input | CMOS | pump current: 0 gives 4 uA, 1 gives 16 uA |
+| rsel | input | CMOS | zero resistor: 0 gives 1.3 MOhm, 1 gives 0.65 MOhm |
+| clk_ref | input | CMOS, 160 kHz | sequencer clock |
+| rst_n | input | CMOS | asynchronous reset into HOLD, on a falling edge |
+| sleep | input | CMOS | hold request, synchronised in the sequencer |
+| vctrl | output | 0.4 to 0.8 V | control voltage, for a 0.5 pF load |
+| ready | output | CMOS | high in TRACK |
+
+## Operation
+
+In TRACK the op-amp, with C_az in series with its inverting input, integrates the pump current on R_z and C_I in parallel with C_p. An UP pulse draws current out of the summing node x, so vctrl rises. When sleep is asserted, the sequencer passes through PUMP_OFF for one cycle and enters HOLD. At hold entry lf_phases opens S_r, then S_t, then closes S_x and then S_az, with about 20 ns between edges. The op-amp then sits in unity feedback at vref plus its offset, which C_az stores, while C_I holds the control voltage on t'. HOLD lasts as long as sleep is high, and at least two cycles. At wake S_az opens, then S_x, and S_t closes, so the loop closes through C_p alone. On the falling clock edge half a cycle later S_r joins C_I again, and one cycle after wake the sequencer returns to TRACK and enables the pump.
+
+| Phase | Gray code | Pump | S_r | S_t | S_x | S_az | ready |
+|---|---|---|---|---|---|---|---|
+| TRACK | 00 | on | on | on | off | off | 1 |
+| PUMP_OFF | 01 | off | on | on | off | off | 0 |
+| HOLD | 11 | off | off | off | on | on | 0 |
+| WAKE | 10 | off | off, on after half a cycle | on | off | off | 0 |
+
+Sleep also gates the pump enable directly, so no pulse reaches the filter once sleep is high, even with a stopped reference.
+
+## Using the filter
+
+Use isel = rsel. The 4 uA and 1.3 MOhm pairing places the crossover near a tenth of the reference, and 16 uA with 0.65 MOhm doubles it for short acquisition bursts. 16 uA with the full R_z is past the stability limit of the sampled loop.
+
+The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA or 50 ns at 16 uA, so long acquisition pulses saturate the output for a while.
+
+The filter places these requirements on the multiplier around it:
+
+- ready low must hold the phase detector and the feedback divider in reset, and its rise releases both. Otherwise TRACK enables the pump onto a phase-detector pulse that has grown through the whole hold.
+- clk_ref must run until the sequencer has reached HOLD, two to four cycles after sleep rises. A reference that stops earlier leaves C_I connected to the disabled pump.
+- Leakage into the op-amp input moves the stored offset while the loop tracks, by up to 6.8 mV/ms at 85 C on the fast corner. Keep each stretch of TRACK short against that, because the drift appears in the next wake step.
+
+## Design choices
+
+Every resistor is rppd and every capacitor of the signal path is cap_cmim. The MIM capacitors of the IP add up to 39.8 pF of the 40 pF allowed: C_I of 30 pF, C_p and C_az of 2 pF each, 3 pF from x to vss, C_c of 2.5 pF in the op-amp, and a few small delay and compensation capacitors. The bias lines of the pump are therefore decoupled with MOS capacitors of about 1 to 2 pF each, of the same type as the device whose gate they hold, so that their gate leakage stays small at 85 C.
+
+Switches on the 0.4 to 0.8 V path (S_t, S_r and the rsel switch) are transmission gates with L = 1 um, because short-channel thresholds at the slow corner add up to more than the supply. S_az and S_x are NMOS at 0.40 V. S_az has no dummy on n, because a dummy held on through TRACK leaks gate current into C_az.
+
+## Repository
+
+| Folder | Content |
+|---|---|
+| cells/ | one SPICE subcircuit for each block, and lf_core and lf_top that connect them |
+| rtl/ | the sequencer |
+| benches/ | ngspice testbenches and the co-simulation wrapper of the sequencer |
+| sizing/ | the gm/ID sweep and the sizing scripts |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | own tests, their inputs and the planted faults |
+| doc/ | the design review and the notes on design failures |
+
+The design notes in doc/notes/ describe each design failure met so far, with its cause and fix.
