@@ -4,33 +4,11 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
-.include ../cells/lf_bias.spice
-.include ../cells/lf_pump.spice
+.include pump_fixture.spice
 
-* feed supply and reference current
-vsupply vdd 0 {vdd}
-ireference vdd ibias 2u
-
-* load iop with an op-amp mirror diode
-xopamp_diode iop iop vdd vdd sg13_lv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
-
-* place the blocks under test
-xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
-xpump vdd 0 out up dn isel pump_en ipp ipn ncas pcas lf_pump
-
-* hold the output at vout
-vhold out 0 {vout}
-
-* drive the digital pins through kit buffers
+* hold up and dn low until the control section moves them
 vup up_in 0 0
 vdn dn_in 0 0
-visel isel_in 0 {isel*vdd}
-ven pump_en_in 0 {vdd}
-xbuf_up up up_in vdd 0 sg13g2_buf_1
-xbuf_dn dn dn_in vdd 0 sg13g2_buf_1
-xbuf_isel isel isel_in vdd 0 sg13g2_buf_1
-xbuf_en pump_en pump_en_in vdd 0 sg13g2_buf_1
 
 .control
 save vhold#branch vdd

@@ -1,8 +1,8 @@
 wake step of the auto-zeroed loop filter
 * The operating point is taken in HOLD, with the op-amp in unity feedback, x, n and vout preset to
-* vref and t, t' and the resistor nodes to vhold by .ic. Reset keeps HOLD, and the run goes through WAKE, TRACK, PUMP_OFF, eight
-* cycles of HOLD (50 us) and WAKE. The offset is auto-zeroed in the first HOLD, so every figure is read
-* after a real auto-zero.
+* vref and t, t' and the resistor nodes to vhold by .ic. Reset keeps HOLD, and the run goes through
+* WAKE, TRACK, PUMP_OFF, eight cycles of HOLD (50 us) and WAKE. The offset is auto-zeroed in the first
+* HOLD, so every figure is read after a real auto-zero.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -11,7 +11,7 @@ xcaz n x cap_cmim w=36.5u l=36.5u ; C_az = 2 pF, kT/C of 45 uV rms, the rest of 
 xsaz n az vout vss sg13_lv_nmos w=0.6u l=0.3u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 * S_x, summing node to the reference
-xsx x sx vref vss sg13_lv_nmos w=0.8u l=0.4u as=0.27p ad=0.27p ps=2.28u pd=2.28u ; same size as S_az
+xsx x sx vref vss sg13_lv_nmos w=0.8u l=0.4u as=0.27p ad=0.27p ps=2.28u pd=2.28u ; 5.5 kOhm at 0.40 V on the slow corner
 xdx x sx_b x vss sg13_lv_nmos w=0.4u l=0.4u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 
 * S_t, op-amp output to the control node
