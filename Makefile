@@ -2,16 +2,18 @@
 
 PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS ?= $(shell nproc)
+COMMA := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
-.PHONY: all sizing rtl wake test unit rtl-test signoff clean
+.PHONY: all sizing rtl wake layout layout-png test unit rtl-test signoff crossings clean
 
-all: sizing rtl wake
+all: sizing rtl wake layout
 
 build/spice/.spiceinit:
 	mkdir -p $(@D)
@@ -36,6 +38,16 @@ build/rtl/lf_sequencer.vvp: rtl/lf_sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# op-amp core layout from the kit's PCells
+layout: build/gds/lf_opamp_core.gds
+
+build/gds/lf_opamp_core.gds: layout/lf_opamp_core.py
+	$(LAYOUT_PYTHON) layout/lf_opamp_core.py
+
+# layout picture for the documents
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot.py
+
 # wake step at the typical corner, 0.6 V held
 wake: rtl
 	$(SIGNOFF) sim signoff/azlf.toml wake --corner typ_1p20V_25C --samples 0 --at vhold=0.6 --out build/wake
@@ -50,8 +62,29 @@ rtl-test: rtl
 	iverilog -g2012 -o build/rtl/smoke.vvp tests/rtl/lf_sequencer_smoke.sv rtl/lf_sequencer.sv
 	vvp -n build/rtl/smoke.vvp
 
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# shortest benches at the crossings of the ranges, outside CI
+CROSSINGS_CONFIG := crossings/azlf_crossings.toml
+CROSSINGS_ENDS := ss_1p08V_m40C_bcs,ff_1p08V_85C,ff_1p32V_85C_wcs
+CROSSINGS_ALL := $(CROSSINGS_ENDS),sf_1p20V_25C,fs_1p20V_25C
+
+# run one group and keep its command line at the top of its log
+# A missed row makes signoff sim exit 1, so the recipe goes on and collect.py judges the logs.
+define crossings_group
+	echo '$$ $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(2) --corner $(3) --samples 0 $(4) -j $(JOBS) --out build/crossings/$(1)' > build/crossings/$(1).log
+	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(2) --corner $(3) --samples 0 $(4) -j $(JOBS) --out build/crossings/$(1) >> build/crossings/$(1).log 2>&1
+endef
+
+crossings: rtl layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	touch build/crossings/started
+	$(call crossings_group,ends,phases switch_ron loop autozero current,$(CROSSINGS_ENDS),)
+	$(call crossings_group,pump_increment,pump increment,$(CROSSINGS_ALL),)
+	$(call crossings_group,wake,wake,$(CROSSINGS_ALL),--at vhold=0.4$(COMMA)0.6$(COMMA)0.8)
+	$(PYTHON) crossings/collect.py build/crossings doc/crossings_table.rst
 
 clean:
 	rm -rf build

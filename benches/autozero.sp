@@ -29,7 +29,7 @@ xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
 xpump vdd 0 x 0 0 isel_pin 0 ipp ipn ncas pcas lf_pump
 xamp vdd 0 vref ni vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref vdd 0 vdd 0 0 vdd lf_autozero
-xfilt vdd 0 x t tp rsel_pin 0 vdd lf_filter
+xfilt vdd 0 x t tp rsel_pin 0 vdd 0 vdd lf_filter
 cosc t 0 0.5p
 xwx x 0 cparasitic c=20f
 xwn n 0 cparasitic c=5f

@@ -58,7 +58,10 @@ cosc2 vctrl2 0 0.5p
 * Its switch gates run from the bench supply, so that its step current carries nothing of the IP.
 vcx cx 0 0.4
 vct ct 0 pwl(0 0.5 1u 0.5 1.01u 0.6)
-xfc vdig 0 cx ct ctp vdig vdig 0 lf_filter
+xfc vdig 0 cx ct ctp vdig vdig 0 0 vdig lf_filter
+
+* Use KLU, because the default solver finds no operating point for this deck at fs.
+.option klu
 
 .tran 5n {tread+1u} 0 20n
 

@@ -31,7 +31,7 @@ xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
 xpump vdd 0 x 0 0 isel_pin 0 ipp ipn ncas pcas lf_pump
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref 0 vdd 0 vdd vdd 0 lf_autozero
-xfilt vdd 0 x t tp rsel_pin vdd 0 lf_filter
+xfilt vdd 0 x t tp rsel_pin vdd 0 0 vdd lf_filter
 cosc t 0 0.5p
 xwx x 0 cparasitic c=20f
 xwn n 0 cparasitic c=5f

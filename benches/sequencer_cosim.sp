@@ -22,7 +22,7 @@ xbuf_sleep sleep sleep_src vdd 0 sg13g2_buf_1
 
 * Sequencer and switch drivers
 xsequencer vdd 0 clk_ref rst_n sleep hold sr_on pump_on ready lf_sequencer_ams
-xphases vdd 0 hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b pump_en lf_phases
+xphases vdd 0 hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en lf_phases
 cload_az az 0 20f
 cload_az_b az_b 0 20f
 cload_sx sx 0 20f

@@ -53,9 +53,11 @@ meas tran ttrack when v(ready)=$&vth rise=1 td=$&twake
 let tbefore = thold - 10n
 let tend = twake - 10n
 let tread = ttrack - 10n
-let tfrozen = thold + 1u
+let tfrozen = thold + 3u
 
 * step, droop and offsets
+* t' settles through R_z for a few microseconds after hold entry, so its droop is read over the
+* rest of HOLD and scaled to 50 us.
 meas tran vt_hold find v(vctrl) at=$&tbefore
 meas tran vt_read find v(vctrl) at=$&tread
 meas tran vtp_start find v(xtop.xcore.tp) at=$&tfrozen
@@ -67,7 +69,7 @@ meas tran vref_track find v(vref) at=$&tbefore
 meas tran vout_min min v(xtop.xcore.vout) from=$&tfrozen to=$&tend
 meas tran vout_max max v(xtop.xcore.vout) from=$&tfrozen to=$&tend
 let step = 1000 * (vt_read - vt_hold)
-let droop = 1000 * (vtp_end - vtp_start)
+let droop = 1000 * (vtp_end - vtp_start) * 50u / (tend - tfrozen)
 let offraw = 1000 * (vaz_end - vx_end)
 let offres = 1000 * (vx_track - vref_track)
 echo "step_mv = $&step"

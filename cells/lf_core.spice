@@ -9,14 +9,14 @@
 .subckt lf_core vdd vss ibias vref up dn isel rsel hold sr_on pump_on vctrl
 
 * switch phases
-xphase vdd vss hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b pump_en lf_phases
+xphase vdd vss hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en lf_phases
 
 * bias, pump, op-amp, switches, filter
 xbias vdd vss ibias iop ipp ipn ncas pcas lf_bias
 xpump vdd vss x up dn isel pump_en ipp ipn ncas pcas lf_pump
 xamp vdd vss vref n vout iop lf_opamp_core
 xaz vdd vss x n vout vctrl vref az az_b sx sx_b st st_b lf_autozero
-xfilt vdd vss x vctrl tp rsel sr sr_b lf_filter
+xfilt vdd vss x vctrl tp rsel sr sr_b byp byp_b lf_filter
 
 * estimated wire loads between blocks
 * Analog nets are short runs beside the capacitor array; the gate and bias lines cross the block.
@@ -38,5 +38,7 @@ xwst st vss cparasitic c=8f
 xwstb st_b vss cparasitic c=8f
 xwsr sr vss cparasitic c=8f
 xwsrb sr_b vss cparasitic c=8f
+xwbyp byp vss cparasitic c=8f
+xwbypb byp_b vss cparasitic c=8f
 xwen pump_en vss cparasitic c=8f
 .ends lf_core

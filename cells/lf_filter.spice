@@ -1,5 +1,5 @@
 * lf_filter: zero resistor, integrating and hold capacitors
-.subckt lf_filter vdd vss x t tp rsel sr sr_b
+.subckt lf_filter vdd vss x t tp rsel sr sr_b byp byp_b
 
 * integrating capacitor, 4 x 7.5 pF, bottom plates on the summing node
 xci1 ci x cap_cmim w=70.7u l=70.7u ; C_I = 30 pF sets the integrator gain with the pump current
@@ -26,7 +26,16 @@ xrin rsel_b rsel vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 xrip rsel_b rsel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * S_r, between t' and t
-* Small and long: it sits in series with the zero resistor, and its junctions set part of the droop on t'.
-xsrn tp sr t vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrp tp sr_b t vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Small: its channel charge lands on C_I at hold entry, and 34 kOhm in series with R_z is about 5% of
+* the half at the slow corner.
+xsrn tp sr t vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsrp tp sr_b t vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* S_b, across R_z in PUMP_OFF and in the second half of WAKE
+* It lets t and C_I share the charge that S_t left on C_p within about 0.4 us, so the wake step no
+* longer waits on R_z C_p. The series resistor keeps a zero in the loop while S_b is closed, and
+* both ends sit on the held island in HOLD.
+xsbn ci byp bmid vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsbp ci byp_b bmid vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrb bmid tp vss rppd w=0.5u l=288u ; 150 kOhm, 65 degrees of loop margin or more while S_b is closed
 .ends lf_filter

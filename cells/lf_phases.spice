@@ -1,6 +1,6 @@
 * lf_phases: ordered switch-gate drivers
 
-.subckt lf_phases vdd vss hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b pump_en
+.subckt lf_phases vdd vss hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en
 
 * Invert the inputs
 xmn_hold_b hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
@@ -88,10 +88,42 @@ xc_az_delay az_slow vss cap_cmim w=5u l=5u ; ramp capacitor, about 38 fF
 xmn_az_delay_sharp az_late az_slow vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
 xmp_az_delay_sharp az_late az_slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
 
-* Buffer the pump enable
+* Close S_b while S_r is closed and the pump has been off for a while
+* The delay on pump_b keeps S_b open when a reset moves hold, sr_on and pump_on together in TRACK,
+* because S_r is still opening then. S_b opens at once when pump_on rises.
+xmn_pump_delay_slow pump_slow pump_b vss vss sg13_lv_nmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long channel sets the falling ramp, about 19 ns at typical
+xmp_pump_delay_slow pump_slow pump_b vdd vdd sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long channel sets the rising ramp, about 20 ns at typical
+xc_pump_delay pump_slow vss cap_cmim w=5u l=5u ; ramp capacitor, about 38 fF
+xmn_pump_delay_sharp pump_b_late pump_slow vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
+xmp_pump_delay_sharp pump_b_late pump_slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+xmn_byp_clear_a byp_clear sr byp_clear_stack vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series trio, three times the inverter NMOS
+xmn_byp_clear_b byp_clear_stack pump_b byp_clear_stack2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series trio, three times the inverter NMOS
+xmn_byp_clear_c byp_clear_stack2 pump_b_late vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series trio, three times the inverter NMOS
+xmp_byp_clear_a byp_clear sr vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+xmp_byp_clear_b byp_clear pump_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+xmp_byp_clear_c byp_clear pump_b_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+xmn_byp byp byp_clear vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 20 fF of switch gate and wire
+xmp_byp byp byp_clear vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the NMOS edge
+xmn_byp_b byp_b byp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 20 fF of switch gate and wire
+xmp_byp_b byp_b byp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the NMOS edge
+
+* Delay S_b opening
+xmn_byp_delay_slow byp_slow byp vss vss sg13_lv_nmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long channel sets the falling ramp, about 19 ns at typical
+xmp_byp_delay_slow byp_slow byp vdd vdd sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long channel sets the rising ramp, about 20 ns at typical
+xc_byp_delay byp_slow vss cap_cmim w=5u l=5u ; ramp capacitor, about 38 fF
+xmn_byp_delay_sharp byp_late byp_slow vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
+xmp_byp_delay_sharp byp_late byp_slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+
+* Enable the pump once S_b is open, disable it at once
 xmn_pump_b pump_b pump_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
 xmp_pump_b pump_b pump_on vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
-xmn_pump_en pump_en pump_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 20 fF of switch gate and wire
-xmp_pump_en pump_en pump_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the NMOS edge
+xmn_pump_set_a pump_set pump_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
+xmn_pump_set_b pump_set byp_late vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
+xmp_pump_set_a pump_set_stack pump_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series pair, twice the inverter PMOS
+xmp_pump_set_b pump_set byp_late pump_set_stack vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series pair, twice the inverter PMOS
+xmn_pump_en_b pump_en_b pump_set vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
+xmp_pump_en_b pump_en_b pump_set vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+xmn_pump_en pump_en pump_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 20 fF of switch gate and wire
+xmp_pump_en pump_en pump_en_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the NMOS edge
 
 .ends lf_phases

@@ -108,16 +108,17 @@ xsource_unit_compensate dn_unit_b source_gate_unit cap_cmim w=2.58u l=2.58u ; 10
 xsource_leg_compensate dn_leg_b source_gate_leg cap_cmim w=4.47u l=4.47u ; 30 fF, 5 fF a finger
 
 * gate decoupling
-* Each cap is the same type as the source it holds and sits at its Vgs, so that it tracks it over corners and its gate leakage stays near 1 nA when fast and hot.
-xsink_unit_decouple vss sink_gate_unit vss vss sg13_lv_nmos w=11.85u l=11.85u as=4.029p ad=4.029p ps=24.38u pd=24.38u ; 1 pF at the source finger's Vgs
-xsink_leg_decouple vss sink_gate_leg vss vss sg13_lv_nmos w=11.85u l=11.85u as=4.029p ad=4.029p ps=24.38u pd=24.38u ; 1 pF
-xsource_unit_decouple vdd source_gate_unit vdd vdd sg13_lv_pmos w=11.38u l=11.38u as=3.869p ad=3.869p ps=23.44u pd=23.44u ; 1 pF at the source finger's Vgs
-xsource_leg_decouple vdd source_gate_leg vdd vdd sg13_lv_pmos w=11.38u l=11.38u as=3.869p ad=3.869p ps=23.44u pd=23.44u ; 1 pF
+* MIM rather than MOS capacitors, because a MOS capacitor leaks 0.5 to 6 nA of gate current when fast and hot, which loads the mirror that holds the line.
+* Retune the compensation with the pump_charge testbench whenever one of these values changes, because the charge per pulse depends on them.
+xsink_unit_decouple sink_gate_unit vss cap_cmim w=31.62u l=31.62u ; 1.5 pF, what the compensation leaves moves the gate by a few mV
+xsink_leg_decouple sink_gate_leg vss cap_cmim w=31.62u l=31.62u ; 1.5 pF
+xsource_unit_decouple source_gate_unit vdd cap_cmim w=30u l=30u ; 1.35 pF, set with the pump_charge testbench
+xsource_leg_decouple source_gate_leg vdd cap_cmim w=30u l=30u ; 1.35 pF
 
 * cascode line decoupling
-* The pcas line is held stiff, while ncas gets 0.1 pF only, because its dip during an UP pulse offsets the charge that the sink tail takes from out after the pulse.
-xpcas_decouple vdd pcas vdd vdd sg13_lv_pmos w=13.67u l=13.67u as=4.648p ad=4.648p ps=28.02u pd=28.02u ; 2 pF, cascode gate kick would squeeze the source Vds during DN
-xncas_decouple vss ncas vss vss sg13_lv_nmos w=3.44u l=3.44u as=1.17p ad=1.17p ps=7.56u pd=7.56u ; 0.1 pF, set with the pump_charge testbench
+* The pcas line is held stiff, while ncas gets 0.13 pF only, because its dip during an UP pulse offsets the charge that the sink tail takes from out after the pulse.
+xpcas_decouple pcas vdd cap_cmim w=38.73u l=38.73u ; 2.25 pF, cascode gate kick would squeeze the source Vds during DN
+xncas_decouple ncas vss cap_cmim w=9.31u l=9.31u ; 0.13 pF, set with the pump_charge testbench
 
 * source tail rest
 * Between DN pulses each PMOS tail is held at its own gate. The tail and channel charge of a finished pulse then goes to the gate line instead of out, and every pulse starts from the same tail voltage. The series device opens the path while the leg is disabled.

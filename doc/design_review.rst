@@ -3,7 +3,8 @@ Design review
 
 The plan of the loop filter was reviewed before any circuit was drawn, by reading the specification and the
 plan and working concrete cases through them by hand. A second reading of the plan added five cases (C1 to
-C5) after the first circuits existed. Each finding below is a failing case that the plan had, with the fix
+C5) after the first circuits existed, a review of the first cut added four (W1 to W4), and a reading of the
+changed wake sequence against the specification and the plan added three (D1 to D3). Each finding below is a failing case that the plan had, with the fix
 that the design carries and the run that covers it in this project. "CI" means that ``signoff run
 signoff/azlf.toml`` runs it at every landing.
 
@@ -133,3 +134,52 @@ signoff/azlf.toml`` runs it at every landing.
        39.8 pF.
      - increment_up and increment_down print xup_min and xdn_max, and void the figure outside 0.30 to
        0.50 V (CI). x stays within 0.31 to 0.49 V at typical and fast with isel = 1.
+   * - W1
+     - serious
+     - The wake step was systematic: -0.27, 0.56 and 1.56 mV at 0.4, 0.6 and 0.8 V held, typical, with
+       mismatch adding about 0.02 mV. S_t left 3.8 mV of channel charge on t at hold entry, C_p kept it
+       through HOLD, and R_z C_p had removed only three quarters of it by the read.
+     - S_t and S_r are transmission gates of L = 0.5 um at half the width. S_b with 150 kOhm of rppd
+       bypasses R_z in PUMP_OFF and the second half of WAKE, so t and C_I share the charge within about
+       0.4 us. The attempts are in the design note on the wake step from the charge S_t leaves on t.
+     - wake_step and wake_step_stretch at 0.4, 0.6 and 0.8 V, 10 samples, every corner (CI, extracted
+       core). The loop bench prints pm_deg for the configuration with S_b closed too (CI).
+   * - W2
+     - serious
+     - Leakage into n moved the stored offset at 6.8 mV/ms during TRACK at 85 C on the fast corner, and
+       every bit of it lands in the next wake step. No figure stood for it.
+     - C_az went from 2 to 8 pF, with S_az twice as wide to keep the auto-zero margin at 61 degrees.
+     - The drift bench and the project's row drift_rate, within 3 mV/ms at every corner and held level
+       (CI). The README gives the longest TRACK for 0.3 mV at each corner.
+   * - W3
+     - moderate
+     - The plan read the 40 pF budget as all the MIM of the IP, so C_az was squeezed to 2 pF and the pump
+       was decoupled with MOS capacitors.
+     - The 40 pF bound now covers C_I, C_p and the summing-node capacitor only (35 pF). C_az, C_c and the
+       pump's capacitors lie outside it.
+     - The README lists the capacitors. No run is needed.
+   * - W4
+     - moderate
+     - Pump matching was judged without mismatch only.
+     - The project's row pump_mismatch_3sigma judges ten fixed-seed samples at 3 sigma, at both currents,
+       0.35 to 0.45 V and every corner.
+     - pump_mismatch_3sigma (CI). See the Results table of the README for its status.
+   * - D1
+     - moderate
+     - The first phase-detector pulse of TRACK was lost. While pump_en is low the current-source gates
+       sit at their rails, and at enable their decoupling capacitors share charge with the reference
+       line, so the pump needs about 0.5 us to reach its current. A 100 ns UP pulse at TRACK entry moved
+       vctrl by 0.59 mV instead of 33 mV (slow corner, 0.6 V held).
+     - See the README's Results table for the status of this case.
+     - A wake run with a pulse at TRACK entry, by hand. No row covers it yet.
+   * - D2
+     - minor
+     - A reset in TRACK moves hold, sr_on and pump_on together, and S_b closed for 0.27 ns while S_r was
+       still opening.
+     - lf_phases closes S_b only after the pump has been off for about 20 ns and opens it at once.
+     - The project's row phases_reset_bypass, the S_b gate under 0.2 V through a reset in TRACK (CI).
+   * - D3
+     - minor
+     - The drift margin at the fast corner was thin: 2.5 mV/ms with C_az at 5 pF allowed 118 us of TRACK.
+     - C_az of 8 pF and S_az of 1.2 um give 1.6 mV/ms and 190 us.
+     - drift_rate (CI).

@@ -39,12 +39,15 @@ LOGIC_LENGTH_UM = 0.13
 # at typical and the NMOS one over the three corners after the switch stack was added.
 COMPENSATION_PER_FINGER = {"nmos": 1.75e-15, "pmos": 5e-15}
 CMIM_PER_UM2 = 1.5e-15
-DECOUPLING = 1e-12
-DECOUPLING_LENGTH_UM = 3.0
+
+# The gate and cascode lines are decoupled with MIM, because a MOS capacitor leaks 0.5 to 6 nA of gate
+# current when fast and hot, which loads the mirror that holds the line. The compensation above was set
+# with these values, so retune it with the pump_charge testbench whenever one of them changes.
+DECOUPLING = {"nmos": 1.5e-12, "pmos": 1.35e-12}
 
 # The PMOS cascode line is held stiff. The NMOS one is left partly soft, because its dip during an UP
 # pulse offsets the charge that the sink tail hands to out after the pulse.
-CASCODE_DECOUPLING = {"pmos": 2e-12, "nmos": 0.1e-12}
+CASCODE_DECOUPLING = {"pmos": 2.25e-12, "nmos": 0.13e-12}
 
 # kind, L um, gm/ID, table |Vds|
 SOURCE = {"nmos": ("nmos", 2.0, 12, 0.15), "pmos": ("pmos", 2.0, 12, 0.15)}
@@ -150,14 +153,12 @@ def bias_resistors():
     return rows
 
 
-def gate_capacitance_per_um2(tables, kind, vgs):
-    """Gate capacitance per um2 of a long device at this Vgs, from the table's gm and fT."""
-    points = tables[(kind, DECOUPLING_LENGTH_UM, 0.15)]
-    point = min(points, key=lambda candidate: abs(candidate.vgs - vgs))
-    return point.gm_id * point.id_per_um / (2 * math.pi * point.ft_hz) / DECOUPLING_LENGTH_UM
+def mim_side_um(farads):
+    """Side of a square cap_cmim of this value."""
+    return round(math.sqrt(farads / CMIM_PER_UM2), 2)
 
 
-def capacitor_rows(tables, fingers):
+def capacitor_rows():
     """Rows of name, device, W um, L um, farads for the gate-line capacitors of lf_pump."""
     rows = []
     unit_fingers = round(UNIT / FINGER)
@@ -166,22 +167,21 @@ def capacitor_rows(tables, fingers):
     for side, prefix in (("nmos", "sink"), ("pmos", "source")):
         for leg, count in (("unit", unit_fingers), ("leg", LEG_UNITS * unit_fingers)):
             farads = COMPENSATION_PER_FINGER[side] * count
-            side_um = round(math.sqrt(farads / CMIM_PER_UM2), 2)
+            side_um = mim_side_um(farads)
             rows.append((f"{prefix}_{leg}_compensate", "cap_cmim", side_um, side_um, farads))
 
-    # size the decoupling capacitors at the Vgs of the source fingers they hold
-    for prefix, kind in (("sink", "nmos"), ("source", "pmos")):
-        vgs = fingers[(kind, "source")][3].vgs
-        side_um = round(math.sqrt(DECOUPLING / gate_capacitance_per_um2(tables, kind, vgs)), 2)
+    # size the gate line decoupling
+    for side, prefix in (("nmos", "sink"), ("pmos", "source")):
+        farads = DECOUPLING[side]
+        side_um = mim_side_um(farads)
         for leg in ("unit", "leg"):
-            rows.append((f"{prefix}_{leg}_decouple", kind, side_um, side_um, DECOUPLING))
+            rows.append((f"{prefix}_{leg}_decouple", "cap_cmim", side_um, side_um, farads))
 
-    # size the cascode line capacitors at the cascode gate's distance from its rail
-    for name, kind, shift in (("ncas_decouple", "nmos", SINK_CASCODE_SHIFT), ("pcas_decouple", "pmos", SOURCE_CASCODE_SHIFT)):
-        vgs = fingers[(kind, "cascode")][3].vgs + shift
+    # size the cascode line decoupling
+    for name, kind in (("ncas_decouple", "nmos"), ("pcas_decouple", "pmos")):
         farads = CASCODE_DECOUPLING[kind]
-        side_um = round(math.sqrt(farads / gate_capacitance_per_um2(tables, kind, vgs)), 2)
-        rows.append((name, kind, side_um, side_um, farads))
+        side_um = mim_side_um(farads)
+        rows.append((name, "cap_cmim", side_um, side_um, farads))
     return rows
 
 
@@ -204,7 +204,7 @@ def main(tables):
     for name, width, length, ohms in bias_resistors():
         print(f"{name:24s} {width:7.2f} {length:6.1f} {'rppd':>6s} {ohms / 1e3:6.0f}k")
     print("lf_pump capacitors")
-    for name, device, width, length, farads in capacitor_rows(tables, fingers):
+    for name, device, width, length, farads in capacitor_rows():
         print(f"{name:24s} {width:7.2f} {length:6.2f} {device:>9s} {farads * 1e15:6.1f}f")
 
 

@@ -1,6 +1,6 @@
 # Auto-zeroed loop filter for IHP SG13G2
 
-This IP is the charge pump and active loop filter of a duty-cycled clock multiplier on IHP SG13G2. The multiplier locks to a 160 kHz reference and then sleeps while the filter holds its control voltage (vctrl) on a 30 pF integrating capacitor. During hold the op-amp is placed in unity feedback and stores its offset on a 2 pF input capacitor, so that the summing node returns to the reference within a fraction of a millivolt when the loop closes again. The figure that matters is the wake step: vctrl one reference cycle after the loop closes, minus its value when hold began. Every device is sg13_lv at 1.08 to 1.32 V and -40 to 85 C, and a small SystemVerilog sequencer places the phases against the reference clock.
+This IP is the charge pump and active loop filter of a duty-cycled clock multiplier on IHP SG13G2. The multiplier locks to a 160 kHz reference and then sleeps while the filter holds its control voltage (vctrl) on a 30 pF integrating capacitor. During hold the op-amp is placed in unity feedback and stores its offset on a 5 pF input capacitor, so that the summing node returns to the reference within a fraction of a millivolt when the loop closes again. The figure that matters is the wake step: vctrl one reference cycle after the loop closes, minus its value when hold began. Every device is sg13_lv at 1.08 to 1.32 V and -40 to 85 C, and a small SystemVerilog sequencer places the phases against the reference clock.
 
 ```
  ibias -> [lf_bias] ==bias==> [lf_pump] <- up, dn, isel, pump_en
@@ -8,12 +8,13 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
                                   x ---[S_x]--- vref          (3 pF to vss on x)
                                   |
                +------------------+--------------------------+
-               |                  |                          |
-              C_az               C_p            C_I -- R_z -- t' --[S_r]--+
-               |                  |             (lf_filter, rsel)         |
-               n                  +---------------------------------------+-- t = vctrl -> 0.5 pF
-               |                                                          |
-   vref -(+) [lf_opamp_core] --- vout -------------------------[S_t]------+
+               |                  |                +--[S_b]-150k--+
+               |                  |                |              |
+              C_az               C_p            C_I -- R_z ------ t' --[S_r]--+
+               |                  |             (lf_filter, rsel)             |
+               n                  +-------------------------------------------+-- t = vctrl -> 0.5 pF
+               |                                                              |
+   vref -(+) [lf_opamp_core] --- vout -----------------------------[S_t]------+
          (-)       |
           n -------+-----[S_az]------ vout
 
@@ -68,6 +69,7 @@ The project needs these tools on the path; the machine image provides them, and 
 | ngspice 45 with d_cosim | Benches, with the sequencer co-simulated on Icarus |
 | Icarus Verilog 13 | The sequencer, compiled for d_cosim, and its smoke test |
 | Python 3 with pytest | Sizing from the gm/ID tables, and the project's own tests |
+| KLayout's Python module with gdstk | The layout script of the op-amp core, which takes the kit's PCells through KLayout and places them with gdstk; `.ci/run` installs gdstk |
 
 ## Build and test
 
@@ -76,9 +78,20 @@ Run these from the top of the repository, with the PDK in `$PDK_ROOT`:
 ```
 make          # gm/ID tables, device sizes, the sequencer, and the wake step at typical
 make test     # own tests, the sequencer smoke test, then signoff run on each configuration
+make crossings JOBS=3   # shortest benches at the crossings of the ranges, outside CI
 ```
 
 `make` prints the sizes that the cells carry, then the wake figures of one run at the typical corner with 0.6 V held. `make test` ends with the sign-off verdict of `signoff/azlf.toml`.
+
+## Layout
+
+Only the op-amp core is drawn. layout/lf_opamp_core.py takes the kit's PCells from SG13_dev (pmos, nmos, rppd and cmim), writes each one to its own GDS through KLayout's Python module, and places and wires them with gdstk. `make layout` writes build/gds/lf_opamp_core.gds, and `make layout-png` redraws doc/lf_opamp_core_layout.png.
+
+![Layout of lf_opamp_core](doc/lf_opamp_core_layout.png)
+
+The block measures 89.2 by 42.0 um (3,746 um2), and the 2.5 pF Miller capacitor takes its left half. On the right, the PMOS mirror bank (xmref, xmtail, xm7 and xmbp, 36 fingers of 6.43/2 um) sits in two rows that face one shared iop gate bar, each row mirrored about the centre line, inside a ring of ties that holds the bank's n-well at vdd. Below the bank the input pair has its own n-well, tied to tail. Its fingers run dummy, A, B, B, A, dummy in one row (A is xm1, B is xm2), so that the two devices share one centroid, and the dummies have gate, source and drain on d1. The cascodes xm3c and xm4c and the mirror pair xm3 and xm4 are mirrored about the same line, with xm3 and xm4 on one shared vss strip. The second stage (xm6, and xm6c in four rows) and the nulling resistor lie left of the middle, next to the capacitor. The six rppd legs of the 120 kOhm cascode bias resistor run below a substrate rail.
+
+`signoff run signoff/opamp_core.toml` judges the drawn core: the kit's KLayout DRC deck finds no violation (antenna and density rules are not run), LVS matches all 16 devices and the six ports, and the extracted core alone meets the core_gain row. Extraction adds 190 fF of wiring capacitance, most of it on the supplies and on the iop bias line (75 fF). The high-impedance nodes carry 5.2 fF (d2) and 6.6 fF (d1), and out carries 49 fF including the bottom plate of C_c. Every bench of `signoff/azlf.toml` simulates the extracted netlist of the core in place of its schematic. The core had no estimated wire loads of its own, and the loads between blocks in cells/lf_core.spice stay.
 
 ## Ports
 
@@ -98,14 +111,14 @@ make test     # own tests, the sequencer smoke test, then signoff run on each co
 
 ## Operation
 
-In TRACK the op-amp, with C_az in series with its inverting input, integrates the pump current on R_z and C_I in parallel with C_p. An UP pulse draws current out of the summing node x, so vctrl rises. When sleep is asserted, the sequencer passes through PUMP_OFF for one cycle and enters HOLD. At hold entry lf_phases opens S_r, then S_t, then closes S_x and then S_az, with about 20 ns between edges. The op-amp then sits in unity feedback at vref plus its offset, which C_az stores, while C_I holds the control voltage on t'. HOLD lasts as long as sleep is high, and at least two cycles. At wake S_az opens, then S_x, and S_t closes, so the loop closes through C_p alone. On the falling clock edge half a cycle later S_r joins C_I again, and one cycle after wake the sequencer returns to TRACK and enables the pump.
+In TRACK the op-amp, with C_az in series with its inverting input, integrates the pump current on R_z and C_I in parallel with C_p. An UP pulse draws current out of the summing node x, so vctrl rises. When sleep is asserted, the sequencer passes through PUMP_OFF for one cycle and enters HOLD. At hold entry lf_phases opens S_r, then S_t, then closes S_x and then S_az, with about 20 ns between edges. The op-amp then sits in unity feedback at vref plus its offset, which C_az stores, while C_I holds the control voltage on t'. HOLD lasts as long as sleep is high, and at least two cycles. At wake S_az opens, then S_x, and S_t closes, so the loop closes through C_p alone while the output slews to the held level. On the falling clock edge half a cycle later S_r joins C_I again, together with S_b, which bypasses R_z with 150 kOhm. t and C_I then share within about 0.4 us the charge that S_t left on C_p when it opened at hold entry. One cycle after wake the sequencer returns to TRACK, and lf_phases opens S_b before it enables the pump. S_b is also closed in PUMP_OFF.
 
-| Phase | Gray code | Pump | S_r | S_t | S_x | S_az | ready |
-|---|---|---|---|---|---|---|---|
-| TRACK | 00 | on | on | on | off | off | 1 |
-| PUMP_OFF | 01 | off | on | on | off | off | 0 |
-| HOLD | 11 | off | off | off | on | on | 0 |
-| WAKE | 10 | off | off, on after half a cycle | on | off | off | 0 |
+| Phase | Gray code | Pump | S_r | S_b | S_t | S_x | S_az | ready |
+|---|---|---|---|---|---|---|---|---|
+| TRACK | 00 | on | on | off | on | off | off | 1 |
+| PUMP_OFF | 01 | off | on | on | on | off | off | 0 |
+| HOLD | 11 | off | off | off | off | on | on | 0 |
+| WAKE | 10 | off | off, on after half a cycle | as S_r | on | off | off | 0 |
 
 Sleep also gates the pump enable directly, so no pulse reaches the filter once sleep is high, even with a stopped reference.
 
@@ -119,13 +132,19 @@ The filter places these requirements on the multiplier around it:
 
 - ready low must hold the phase detector and the feedback divider in reset, and its rise releases both. Otherwise TRACK enables the pump onto a phase-detector pulse that has grown through the whole hold.
 - clk_ref must run until the sequencer has reached HOLD, two to four cycles after sleep rises. A reference that stops earlier leaves C_I connected to the disabled pump.
-- Leakage into the op-amp input moves the stored offset while the loop tracks, by up to 6.8 mV/ms at 85 C on the fast corner. Keep each stretch of TRACK short against that, because the drift appears in the next wake step.
+- Leakage into the op-amp input moves the stored offset while the loop tracks, and the drift appears whole in the next wake step. Keep each stretch of TRACK within the lengths below, which hold the drift within 0.3 mV (the drift testbench, extracted op-amp core, any held level). A longer stretch needs a short pass through HOLD to re-zero.
+
+| Corner | Drift | Longest TRACK for 0.3 mV |
+|---|---|---|
+| typ_1p20V_25C | DRIFT_TYP mV/ms | TRACK_TYP us |
+| slow_1p08V_m40C | DRIFT_SLOW mV/ms | TRACK_SLOW us |
+| fast_1p32V_85C | DRIFT_FAST mV/ms | TRACK_FAST us |
 
 ## Design choices
 
-Every resistor is rppd and every capacitor of the signal path is cap_cmim. The MIM capacitors of the IP add up to 39.8 pF of the 40 pF allowed: C_I of 30 pF, C_p and C_az of 2 pF each, 3 pF from x to vss, C_c of 2.5 pF in the op-amp, and a few small delay and compensation capacitors. The bias lines of the pump are therefore decoupled with MOS capacitors of about 1 to 2 pF each, of the same type as the device whose gate they hold, so that their gate leakage stays small at 85 C.
+Every resistor is rppd and every capacitor is cap_cmim. The filter network of C_I (30 pF), C_p (2 pF) and the 3 pF from x to vss takes 35 pF of the 40 pF that the specification allows it. C_az (8 pF), the 2.5 pF Miller capacitor of the op-amp and the pump's decoupling and compensation capacitors (about 8 pF) lie outside that bound. C_az is as large as the auto-zero loop's phase margin allows, because leakage into n moves the stored offset at I / C_az while the loop tracks.
 
-Switches on the 0.4 to 0.8 V path (S_t, S_r and the rsel switch) are transmission gates with L = 1 um, because short-channel thresholds at the slow corner add up to more than the supply. S_az and S_x are NMOS at 0.40 V. S_az has no dummy on n, because a dummy held on through TRACK leaks gate current into C_az.
+S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S_t leaves on t when it opens at hold entry stays on C_p through HOLD and returns at wake, so its channel is as short as the slow corner allows for 20 kOhm over 0.4 to 0.8 V. A minimum-length gate would not conduct in the middle of that range at the slow corner. S_b and its 150 kOhm resistor let t and C_I share what remains before the read, and the resistor keeps a zero in the loop while S_b is closed. The rsel switch keeps L = 1 um. S_az and S_x are NMOS at 0.40 V, and S_az has no dummy on n, because a dummy held on through TRACK leaks gate current into C_az.
 
 ## Repository
 
@@ -136,6 +155,8 @@ Switches on the 0.4 to 0.8 V path (S_t, S_r and the rsel switch) are transmissio
 | benches/ | ngspice testbenches and the co-simulation wrapper of the sequencer |
 | sizing/ | the gm/ID sweep and the sizing scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the layout script of the op-amp core and its picture script |
+| crossings/ | the configuration and collector of the crossing runs |
 | tests/ | own tests, their inputs and the planted faults |
 | doc/ | the design review and the notes on design failures |
 
