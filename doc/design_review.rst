@@ -30,11 +30,12 @@ signoff/azlf.toml`` runs it at every landing.
      - serious
      - At ss, 1.08 V, -40 C a minimum-length transmission gate does not conduct from 0.42 to 0.64 V, and
        S_az and S_x had 15 mV of overdrive.
-     - S_t, S_r and the rsel switch are L = 1 um transmission gates. S_az and S_x are NMOS of L = 0.3 and
-       0.4 um.
+     - S_t, S_r and S_b are transmission gates of L = 0.5 um (shortened for W1), and the rsel switch keeps
+       L = 1 um. S_az and S_x are NMOS of L = 0.3 and 0.4 um.
      - opamp_gain and opamp_phase_margin at vctrl 0.4, 0.6 and 0.8 V on every corner (CI). The project's
        rows switch_ron_az, switch_ron_x and switch_ron_t hold the on-resistance limits of the slow corner at
-       every corner (CI). The sweep at the crossings outside CI has not been run yet.
+       every corner (CI). ``make crossings`` runs switch_ron and the loop bench at the crossings of the ranges,
+       outside CI (see "Crossings of the ranges").
    * - R3
      - serious
      - A weak wake path could not be both stable and isolating, and slewing the output through R_z left
@@ -84,8 +85,8 @@ signoff/azlf.toml`` runs it at every landing.
      - The wake sequence needs 14 reference cycles, not 12, so the read fell outside the planned run.
      - The wake bench runs 96 us: reset into HOLD, WAKE, TRACK, PUMP_OFF, 50 us of HOLD and WAKE. The
        planted circuit fault aims at pump_mismatch, a DC bench.
-     - One wake run took 57, 58 and 55 s of one core at the typical, slow and fast corners (three runs
-       side by side under ``signoff sim``). The whole ``signoff run`` took 810 s on 8 cores.
+     - One wake run takes 41 to 49 s of one core. The spec group of the last ``signoff run`` took 1,701 s
+       on 5 cores while other runs shared the machine.
    * - R10
      - minor
      - R_z of 1.3 MOhm in 0.5 um rppd is 2.5 mm of line.
@@ -108,11 +109,10 @@ signoff/azlf.toml`` runs it at every landing.
      - serious
      - In TRACK, n floats on C_az, and leakage there moves x. At hold entry C_I stores vctrl minus the
        drifted x, and HOLD returns x to vref, so the whole drift appears in the wake step.
-     - The gate-leaking dummy on n was removed (see the design note on it). The input pair still leaks
-       13.5 pA into n at 85 C, fast corner, which is 6.8 mV/ms on the 2 pF of C_az. A periodic re-zero by
-       the sequencer is not built.
-     - Still open, and listed in signoff/pending. The wake bench prints offset_residual_mv after three
-       cycles of TRACK.
+     - The gate-leaking dummy on n was removed. C_az went to 8 pF (W2), so the 11 pA that the extracted
+       input pair leaks at 85 C on the fast corner moves the offset by 1.6 mV/ms, and the README gives the
+       longest TRACK for 0.3 mV at each corner. A periodic re-zero by the sequencer is not built.
+     - drift_rate at every corner and held level (CI).
    * - C3
      - serious
      - If clk_ref stops after sleep rises, the filter stays in PUMP_OFF or TRACK with C_I connected to a
@@ -130,8 +130,7 @@ signoff/azlf.toml`` runs it at every landing.
      - At 16 uA the op-amp cannot follow a 25 ns pulse, so x dips by about 0.13 V, to the edge of the pump's
        compliance.
      - lf_filter adds 3 pF from x to vss. 2 pF was not enough once the pump delivered its full 16 uA
-       within 25 ns (x fell to 0.297 V), so C_az went from 3 to 2 pF to keep the MIM of the IP at
-       39.8 pF.
+       within 25 ns (x fell to 0.297 V). C_az went from 3 to 2 pF then, and to 8 pF later (W2, W3).
      - increment_up and increment_down print xup_min and xdn_max, and void the figure outside 0.30 to
        0.50 V (CI). x stays within 0.31 to 0.49 V at typical and fast with isel = 1.
    * - W1
@@ -162,16 +161,21 @@ signoff/azlf.toml`` runs it at every landing.
      - moderate
      - Pump matching was judged without mismatch only.
      - The project's row pump_mismatch_3sigma judges ten fixed-seed samples at 3 sigma, at both currents,
-       0.35 to 0.45 V and every corner.
-     - pump_mismatch_3sigma (CI). See the Results table of the README for its status.
+       0.35 to 0.45 V and every corner. It reads 8.6 to 16.0%, from the 1:1 NMOS mirrors of 1.29 by 2 um
+       fingers. Three larger sets of sources met it but moved increment_up out of its limit, so none is
+       in the cells (see the design note on up/down mismatch over mismatch samples).
+     - pump_mismatch_3sigma (CI), unmet and listed in signoff/pending.
    * - D1
      - moderate
      - The first phase-detector pulse of TRACK was lost. While pump_en is low the current-source gates
        sit at their rails, and at enable their decoupling capacitors share charge with the reference
        line, so the pump needs about 0.5 us to reach its current. A 100 ns UP pulse at TRACK entry moved
        vctrl by 0.59 mV instead of 33 mV (slow corner, 0.6 V held).
-     - See the README's Results table for the status of this case.
-     - A wake run with a pulse at TRACK entry, by hand. No row covers it yet.
+     - Not fixed in the circuit. A split enable was built with larger pump sources and left out with them
+       (see the design note on the first pulse after enable). The README requires that ready low holds
+       the phase detector in reset, so its first comparison comes one cycle after the pump is enabled.
+     - The reviewer's wake run with a pulse at TRACK entry, by hand. No row covers it, and the case is
+       listed in signoff/pending.
    * - D2
      - minor
      - A reset in TRACK moves hold, sr_on and pump_on together, and S_b closed for 0.27 ns while S_r was

@@ -23,45 +23,50 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-Every figure below comes from the schematic netlists (cells/ with estimated wire loads), simulated by one run of `signoff run signoff/azlf.toml` at the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). No layout is drawn yet, so no figure is extracted, and the specification's rows that name extracted transistors are met on the schematic only. Wake rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 at the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
 
-| Row | Figure | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|---|
-| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.56 mV | (typical only) | met |
-| function | the same at every corner | within 2 mV | 0.56 mV | 0.67 mV, fast | met |
-| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 1.58 mV at 0.8 V | 1.58 mV, typical and fast at 0.8 V | met on the schematic; layout open |
-| wake_step_stretch | the same | within 1 mV (stretch) | 1.58 mV | 1.58 mV | missed, gates nothing |
-| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -5.6 to 9.2 mV | -5.8 to 9.5 mV, slow | reported |
-| offset_after_autozero | x minus vref in TRACK, 3 sigma | reported | 0.27 to 0.33 mV | 0.40 mV, fast | reported |
-| hold_droop | change of t' over 50 us of HOLD, fast corner | within 0.5 mV | (fast only) | 0.079 mV at 0.4 V | met on the schematic; layout open |
-| opamp_gain | op-amp DC gain in the loop | at least 66 dB | 82.1 dB | 79.4 dB, slow, 0.8 V | met on the schematic; layout open |
-| opamp_phase_margin | loop margin in TRACK and WAKE | at least 55 deg | 79.3 deg | 77.9 deg, fast | met on the schematic; layout open |
-| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 78.5 deg | 73.9 deg, fast | met |
-| pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.03 to 0.17% | 0.44%, fast | met |
-| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 2.5% (isel 0), 0.9% (isel 1) | 4.2%, fast, isel 0 | met |
-| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 2.7% (isel 0), 5.7% (isel 1) | 5.8%, fast, isel 1 | missed, pending |
-| supply_current | supply current while tracking | at most 200 uA | 46.8 uA | (typical only) | met |
-| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.2 nV/rtHz | 47.5 nV/rtHz, fast | missed, gates nothing |
-| model_agreement | model against transistors, wake step | within 0.5 mV | | | pending: no model yet |
-| sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | | | pending: smoke test only |
-| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer | no violation, no negative slack | | | pending: no flow yet |
+| Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.081 mV | (typical only) | extracted core | met |
+| function | the same at every corner | within 2 mV | 0.081 mV | 0.148 mV, fast | extracted core | met |
+| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 0.189 mV at 0.8 V | 0.244 mV, fast, 0.8 V | extracted core | met |
+| wake_step_stretch | the same | within 1 mV (stretch) | 0.189 mV | 0.244 mV | extracted core | met |
+| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -6.7 to 5.1 mV | -6.8 to 5.2 mV, slow | extracted core | reported |
+| offset_after_autozero | x minus vref in TRACK, 3 sigma | reported | 0.15 to 0.18 mV | 0.25 mV, fast | extracted core | reported |
+| hold_droop | change of t' over 50 us of HOLD, fast corner | within 0.5 mV | (fast only) | 0.10 mV at 0.4 V | extracted core | met |
+| opamp_gain | op-amp DC gain in the loop | at least 66 dB | 82.1 dB | 79.5 dB, slow, 0.8 V | extracted core | met |
+| opamp_phase_margin | loop margin in TRACK, WAKE and with S_b closed | at least 55 deg | 67.7 deg | 64.7 deg, fast | extracted core | met |
+| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 67.3 deg | 61.3 deg, fast | extracted core | met |
+| pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.03 to 0.16% | 0.44%, fast | schematic | met |
+| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 2.7% (isel 0), 1.1% (isel 1) | 3.9%, fast, isel 0 | extracted core | met |
+| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 2.6% (isel 0), 5.5% (isel 1) | 5.5%, typical, isel 1 | extracted core | missed, pending |
+| supply_current | supply current while tracking | at most 200 uA | 46.8 uA | (typical only) | extracted core | met |
+| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.0 nV/rtHz | 47.2 nV/rtHz, fast | extracted core | missed, gates nothing |
+| model_agreement | model against transistors, wake step | within 0.5 mV | | | | pending: no model yet |
+| sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | | | | pending: smoke test only |
+| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer | no violation, no negative slack | | | | pending: no flow yet |
+
+`signoff run signoff/opamp_core.toml` judges the drawn core alone. It passes DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must.
 
 The project adds rows of its own for the budgets of the architecture:
 
 | Row | Figure | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|---|
-| phases_gap | least gap between ordered switch edges | at least 5 ns | 19.5 ns | 18.4 ns, fast | met |
-| switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 3.9, 3.4 kOhm | 7.4, 5.5 kOhm, slow | met |
-| switch_ron_t | on-resistance of S_t over 0.4 to 0.8 V | at most 20 kOhm | 5.8 kOhm | 11.2 kOhm, slow | met |
+| phases_gap | least gap between ordered switch edges | at least 5 ns | 19.5 ns | 18.3 ns, fast | met |
+| phases_reset_bypass | S_b gate while a reset hits TRACK | at most 0.2 V | 0.1 mV | 0.1 mV | met |
+| switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 1.9, 3.4 kOhm | 3.4, 5.5 kOhm, slow | met |
+| switch_ron_t | on-resistance of S_t over 0.4 to 0.8 V | at most 20 kOhm | 6.7 kOhm | 16.7 kOhm, slow | met |
+| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.55 mV/ms | 1.58 mV/ms, fast | met |
+| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -12.9 to 13.4% | 16.0%, slow, isel 0 | missed, pending |
 | pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | under 1 pA | 100 pA, fast | met |
 | pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | about 1 pA | 102 pA, fast | met |
-| pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -2.4% | 2.5% fast, -1.7% slow (UP); -2.4% typical (DN) | met |
+| pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -2.5% | 2.5% fast (UP); -2.5% typical (DN) | met |
 
-One wake run takes 55 to 58 s of one core at each corner (three runs side by side under `signoff sim`), and the whole sign-off run took 810 s on 8 cores. What is not built yet, and every row that is missed, stands in signoff/pending, which CI prints.
+One wake run takes 41 to 49 s of one core (`signoff sim` of the wake bench at each corner). The spec group of this sign-off run took 1,701 s, on 5 cores while other runs shared the machine. What is not built yet, and every row that is missed, stands in signoff/pending, which CI prints.
 
 ## Tools
 
-The project needs these tools on the path; the machine image provides them, and `.ci/run` installs the Python test runner.
+The project needs these tools on the path. The machine image provides them, and `.ci/run` installs the Python test runner and gdstk.
 
 | Tool | Use |
 |---|---|
@@ -130,15 +135,15 @@ The proportional step I R_z exceeds the output range for a pulse longer than 200
 
 The filter places these requirements on the multiplier around it:
 
-- ready low must hold the phase detector and the feedback divider in reset, and its rise releases both. Otherwise TRACK enables the pump onto a phase-detector pulse that has grown through the whole hold.
+- ready low must hold the phase detector and the feedback divider in reset, and its rise releases both. Otherwise TRACK enables the pump onto a phase-detector pulse that has grown through the whole hold. The pump also needs about 0.5 us after it is enabled to reach its current, which this order leaves it, because the first comparison then comes one reference cycle after TRACK begins.
 - clk_ref must run until the sequencer has reached HOLD, two to four cycles after sleep rises. A reference that stops earlier leaves C_I connected to the disabled pump.
 - Leakage into the op-amp input moves the stored offset while the loop tracks, and the drift appears whole in the next wake step. Keep each stretch of TRACK within the lengths below, which hold the drift within 0.3 mV (the drift testbench, extracted op-amp core, any held level). A longer stretch needs a short pass through HOLD to re-zero.
 
 | Corner | Drift | Longest TRACK for 0.3 mV |
 |---|---|---|
-| typ_1p20V_25C | DRIFT_TYP mV/ms | TRACK_TYP us |
-| slow_1p08V_m40C | DRIFT_SLOW mV/ms | TRACK_SLOW us |
-| fast_1p32V_85C | DRIFT_FAST mV/ms | TRACK_FAST us |
+| typ_1p20V_25C | 0.55 mV/ms | 550 us |
+| slow_1p08V_m40C | 0.20 mV/ms | 1,500 us |
+| fast_1p32V_85C | 1.58 mV/ms | 190 us |
 
 ## Design choices
 
@@ -158,6 +163,6 @@ S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S
 | layout/ | the layout script of the op-amp core and its picture script |
 | crossings/ | the configuration and collector of the crossing runs |
 | tests/ | own tests, their inputs and the planted faults |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the crossing runs, the layout picture and the notes on design failures |
 
 The design notes in doc/notes/ describe each design failure met so far, with its cause and fix.
