@@ -13,7 +13,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
 .PHONY: all sizing rtl wake layout layout-png test unit rtl-test signoff crossings clean
 
-all: sizing rtl wake layout
+all: sizing rtl layout wake
 
 build/spice/.spiceinit:
 	mkdir -p $(@D)
@@ -49,7 +49,7 @@ layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py
 
 # wake step at the typical corner, 0.6 V held
-wake: rtl
+wake: rtl layout
 	$(SIGNOFF) sim signoff/azlf.toml wake --corner typ_1p20V_25C --samples 0 --at vhold=0.6 --out build/wake
 
 test: unit rtl-test signoff
