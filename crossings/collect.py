@@ -20,21 +20,19 @@ class CollectError(Exception):
     pass
 
 
-def read_config(path, root, seen=()):
-    """Rows and corners of a configuration and of every file that it includes."""
+def read_corners(path, root, seen=()):
+    """Corners of a configuration and of every file that it includes."""
     if path in seen:
         raise CollectError(f"{path} includes itself")
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CollectError(f"cannot read {path}: {error}") from None
-    rows, corners = [], []
+    corners = []
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        more_rows, more_corners = read_config(root / name, root, (*seen, path))
-        rows += more_rows
-        corners += more_corners
-    return rows + data.get("spec", []), corners + data.get("corner", [])
+        corners += read_corners(root / name, root, (*seen, path))
+    return corners + data.get("corner", [])
 
 
 def read_command(line):
@@ -72,10 +70,13 @@ def read_log(path):
     command = read_command(lines[0])
     if not any(line.startswith(END) for line in lines):
         raise CollectError(f"{path} has no closing line of signoff sim, so the run stopped early: {lines[-1]}")
-    runs = []
+    runs, verdicts = [], []
     for line in lines[1:]:
+        if line.startswith("row "):
+            verdicts.append(line[4:])
+            continue
         match = RUN.match(line)
-        if not match or match[1] == "row" or match[1] not in command["benches"]:
+        if not match or match[1] not in command["benches"]:
             continue
         if match[4]:
             raise CollectError(f"{path}: a run with mismatch samples, where the crossings have none: {line}")
@@ -102,72 +103,11 @@ def read_log(path):
                 raise CollectError(f"{path}: no run of {bench} at {corner}")
             if points[corner] != set().union(*points.values()):
                 raise CollectError(f"{path}: {bench} at {corner} lacks some of the parameter sets of the other crossings")
-    return command, runs
+    return command, runs, verdicts
 
 
-def matches(row, bench, figure, params):
-    if row.get("figure") != f"{bench}.{figure}":
-        return False
-    for name, allowed in row.get("at", {}).items():
-        if name in params:
-            allowed = allowed if isinstance(allowed, list) else [allowed]
-            if not any(same(params[name], value) for value in allowed):
-                return False
-    return True
-
-
-def same(printed, value):
-    try:
-        return abs(float(printed) - float(value)) < 1e-9
-    except ValueError:
-        return str(printed) == str(value)
-
-
-def limit_text(low, high, unit):
-    unit = f" {unit}" if unit else ""
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}{unit}"
-    if low is not None:
-        return f"at least {low:g}{unit}"
-    if high is not None:
-        return f"at most {high:g}{unit}"
-    return "reported"
-
-
-def within(value, low, high):
-    least, most, _ = value
-    if low is not None and least < low:
-        return False
-    if high is not None and most > high:
-        return False
-    # A lone upper bound is met only by a value of at least zero, as signoff judges it.
-    return not (low is None and high is not None and least < 0)
-
-
-def limit_groups(rows, bench, figure, params):
-    """The binding rows as one group with their tightest bounds, then each stretch row."""
-    found = [row for row in rows if matches(row, bench, figure, params)]
-    bounded = [row for row in found if "min" in row or "max" in row]
-    binding = [row for row in bounded if not row.get("stretch")]
-    groups = []
-    if binding:
-        lows = [row["min"] for row in binding if "min" in row]
-        highs = [row["max"] for row in binding if "max" in row]
-        groups.append({"rows": ", ".join(row["name"] for row in binding), "stretch": False,
-                       "low": max(lows) if lows else None, "high": min(highs) if highs else None,
-                       "unit": binding[0].get("unit", "")})
-    for row in bounded:
-        if row.get("stretch"):
-            groups.append({"rows": row["name"], "stretch": True, "low": row.get("min"), "high": row.get("max"),
-                           "unit": row.get("unit", "")})
-    if not groups:
-        reported = ", ".join(row["name"] for row in found)
-        groups.append({"rows": reported, "stretch": False, "low": None, "high": None, "unit": ""})
-    return groups
-
-
-def collect(runs, rows):
-    """Table lines of every bench: parameters, figure, limit group, and one cell per crossing."""
+def collect(runs):
+    """Table lines of every bench: parameters, figure, and one cell per crossing, as printed."""
     tables, names = {}, {}
     for run in runs:
         bench = tables.setdefault(run["bench"], {"corners": [], "lines": {}})
@@ -179,38 +119,18 @@ def collect(runs, rows):
     for run in runs:
         lines = tables[run["bench"]]["lines"]
         for figure in names[(run["bench"], run["label"])] or [""]:
-            for group in limit_groups(rows, run["bench"], figure, run["params"]) if figure else [None]:
-                line = lines.setdefault((run["label"], figure, group["rows"] if group else ""), {"group": group, "cells": {}})
-                line["cells"][run["corner"]] = cell(run, figure, group)
+            lines.setdefault((run["label"], figure), {})[run["corner"]] = cell(run, figure)
     return tables
 
 
-def cell(run, figure, group):
-    """(text, mark) of one figure at one crossing."""
+def cell(run, figure):
+    """Text of one figure at one crossing."""
     if run["fault"] is not None:
-        return "run failed", "failed"
+        return "run failed"
     if figure not in run["figures"]:
-        return "not printed", "failed"
+        return "not printed"
     value = run["figures"][figure]
-    if value is None:
-        return "none", "failed"
-    if group["low"] is None and group["high"] is None:
-        return value[2], "reported"
-    if within(value, group["low"], group["high"]):
-        return value[2], "pass"
-    return value[2] + " (miss)", "miss"
-
-
-def status(line, corners):
-    marks = {corner: line["cells"][corner][1] for corner in corners if corner in line["cells"]}
-    failed = [corner for corner, mark in marks.items() if mark == "failed"]
-    missed = [corner for corner, mark in marks.items() if mark == "miss"]
-    stretch = " (stretch)" if line["group"] and line["group"]["stretch"] else ""
-    if failed:
-        return "failed at " + ", ".join(failed)
-    if missed:
-        return "miss at " + ", ".join(missed) + stretch
-    return "reported" if all(mark == "reported" for mark in marks.values()) else "pass" + stretch
+    return "unreadable" if value is None else value[2]
 
 
 def csv_table(header, lines, indent="   "):
@@ -220,38 +140,29 @@ def csv_table(header, lines, indent="   "):
     return [".. csv-table::", f"{indent}:header: " + row(header).strip(), "", *map(row, lines), ""]
 
 
-def render(runs, tables, corners, made):
+def render(runs, verdicts, tables, corners, made):
     text = [".. Generated by crossings/collect.py from the logs of make crossings. Edit the script, not this file.", "",
             made, ""]
     header = ["Crossing", "Process", "Supply", "Temperature", "Resistors", "Capacitors"]
     text += csv_table(header, [[corner["name"], corner["process"], f"{corner['vdd']:.2f} V", f"{corner['temp']:g} C",
                                  corner.get("res", "typ"), corner.get("cap", "typ")] for corner in corners])
-    misses = [[run["bench"], run["corner"], run["label"], "(run)", "run failed: " + re.sub(r";? see \S+$", "", run["fault"]), "", ""]
+    failed = [[run["bench"], run["corner"], run["label"], re.sub(r";? see \S+$", "", run["fault"])]
               for run in runs if run["fault"] is not None]
-    for bench, table in sorted(tables.items()):
-        for (params, figure, rows), line in table["lines"].items():
-            if line["group"] is None or line["group"]["stretch"]:
-                continue
-            for corner in table["corners"]:
-                text_mark = line["cells"].get(corner)
-                if text_mark and text_mark[1] in ("miss", "failed") and text_mark[0] != "run failed":
-                    group = line["group"]
-                    misses.append([bench, corner, params, figure, text_mark[0], rows, limit_text(group["low"], group["high"], group["unit"])])
+    missed = [verdict for verdict in verdicts if ", met " not in verdict]
     text += ["Misses", "~~~~~~", ""]
-    if misses:
-        text += csv_table(["Bench", "Crossing", "Parameters", "Figure", "Value", "Row", "Limit"], misses)
-    else:
-        text += ["Every binding row is met at every crossing, and every run finished.", ""]
+    if missed:
+        text += csv_table(["Verdict of signoff sim"], [[verdict] for verdict in missed])
+    if failed:
+        text += csv_table(["Bench", "Crossing", "Parameters", "Failed run"], failed)
+    if not missed and not failed:
+        text += ["signoff sim met every row at every crossing, and every run finished.", ""]
+    text += ["Rows", "~~~~", ""]
+    text += csv_table(["Verdict of signoff sim"], [[verdict] for verdict in verdicts])
     for bench, table in sorted(tables.items()):
         text += [bench, "~" * len(bench), ""]
-        header = ["Parameters", "Figure", "Row", "Limit", *table["corners"], "Status"]
-        lines = []
-        for (params, figure, rows), line in table["lines"].items():
-            group = line["group"]
-            limit = limit_text(group["low"], group["high"], group["unit"]) if group else ""
-            cells = [line["cells"].get(corner, ("", ""))[0] for corner in table["corners"]]
-            lines.append([params, figure or "(run)", rows, limit, *cells, status(line, table["corners"])])
-        text += csv_table(header, lines)
+        lines = [[params, figure or "(run)", *[cells.get(corner, "") for corner in table["corners"]]]
+                 for (params, figure), cells in table["lines"].items()]
+        text += csv_table(["Parameters", "Figure", *table["corners"]], lines)
     return "\n".join(text)
 
 
@@ -265,16 +176,17 @@ def main():
         paths = sorted(args.logs.glob("*.log"))
         if not paths:
             raise CollectError(f"no log in {args.logs}")
-        runs, commands = [], []
+        runs, verdicts, commands = [], [], []
         for path in paths:
             print(f"reading {path}")
-            command, found = read_log(path)
+            command, found, said = read_log(path)
             commands.append(command)
             runs += found
+            verdicts += said
         configs = {command["config"] for command in commands}
         if len(configs) != 1:
             raise CollectError(f"the logs name more than one configuration: {', '.join(sorted(configs))}")
-        rows, corners = read_config(args.root / configs.pop(), args.root)
+        corners = read_corners(args.root / configs.pop(), args.root)
         used = list(dict.fromkeys(corner for command in commands for corner in command["corners"]))
         known = {corner["name"]: corner for corner in corners}
         if absent := [name for name in used if name not in known]:
@@ -287,8 +199,8 @@ def main():
         if started.exists():
             cores = {command["cores"] for command in commands}
             made += f", in {newest - started.stat().st_mtime:.0f} s of wall time" + (f" with -j {cores.pop()}" if len(cores) == 1 else "")
-        tables = collect(runs, rows)
-        text = render(runs, tables, [known[name] for name in used], made + ".")
+        tables = collect(runs)
+        text = render(runs, verdicts, tables, [known[name] for name in used], made + ".")
     except CollectError as error:
         print(f"collect.py: {error}", file=sys.stderr)
         return 1

@@ -62,21 +62,22 @@ prints to ``build/crossings/NAME.log``, and its runs to ``build/crossings/NAME/`
 A missed row makes ``signoff sim`` exit with an error, so make goes on past it. The script
 ``crossings/collect.py`` then reads the logs and writes the table below. It fails, and writes nothing,
 when a log is cut short, when a testbench or parameter set is missing at a crossing, or when signoff
-cut a list of figures short. A run that failed at a crossing stays in the table as ``run failed``.
+cut a list of figures short.
 
 Reading the table
 -----------------
 
-Every figure that a testbench prints is listed, as ``signoff sim`` prints it (five significant
-digits). A figure that a testbench prints more than once, such as the phase margin of each loop copy
-of the loop bench, is given as its least and greatest value, and both must lie within the limit.
+The verdicts are those of ``signoff sim`` itself: each row of the sign-off configuration that the
+crossings reach is listed with the line that ``signoff sim`` printed for it, which names its worst
+point over all five crossings. Misses repeats every row that was not met, and every run that failed.
+Note that ``signoff sim`` applies a row limited to one corner (hold droop at the fast corner, supply
+current at the typical corner) to every crossing here, and that rows judged over mismatch samples do not
+run, because the crossings have none.
 
-The Row column names the rows of the sign-off configuration that hold that figure at those parameters,
-and Limit gives their tightest bounds. Note that a row limited to one corner (hold droop at the fast
-corner, supply current at the typical corner) and a row judged over mismatch samples are applied here
-to the single run at every crossing, which is stricter than sign-off. A stretch row stands on its own
-line and gates nothing. A figure with no row is reported only. A value outside its limit is marked
-``(miss)``, and every binding miss and failed run is listed again under Misses.
+Below the verdicts, every figure that a testbench printed is listed as ``signoff sim`` printed it (five
+significant digits), one column for each crossing. A figure printed more than once, such as the phase
+margin of each loop copy of the loop bench, is given as its least and greatest value. A run that failed
+reads ``run failed``.
 
 Where a block misses a row at a crossing, mend the block and keep that case as a row, or list the
 miss in the pending list.

@@ -14,75 +14,45 @@ sys.path.insert(0, str(ROOT / "crossings"))
 import collect  # noqa: E402
 
 
-def rows():
-    return collect.read_config(CASES / "small.toml", ROOT)[0]
-
-
-def table(text, tmp_path):
-    log = tmp_path / "amp.log"
-    log.write_text(text)
-    _, runs = collect.read_log(log)
-    return collect.collect(runs, rows())["amp"]
-
-
 def good_log():
     return (CASES / "amp.log").read_text()
 
 
-def test_included_rows_are_read():
-    found, corners = collect.read_config(CASES / "small.toml", ROOT)
-    assert [row["name"] for row in found] == ["gain", "swing", "swing_stretch", "current", "output_level"]
+def read(text, tmp_path):
+    log = tmp_path / "amp.log"
+    log.write_text(text)
+    return collect.read_log(log)
+
+
+def table(text, tmp_path):
+    _, runs, _ = read(text, tmp_path)
+    return collect.collect(runs)["amp"]
+
+
+def test_included_corners_are_read():
+    corners = collect.read_corners(CASES / "small.toml", ROOT)
     assert [corner["name"] for corner in corners] == ["cold", "hot"]
 
 
-def test_known_cells_and_status(tmp_path):
+def test_known_cells(tmp_path):
     lines = table(good_log(), tmp_path)["lines"]
-    gain = lines[("level=0.4", "gain_db", "gain")]
-    assert gain["cells"] == {"cold": ("70.5", "pass"), "hot": ("55.25 (miss)", "miss")}
-    assert collect.status(gain, ["cold", "hot"]) == "miss at hot"
-    swing = lines[("level=0.4", "swing_mv", "swing")]
-    assert swing["cells"]["hot"] == ("-2.5 (miss)", "miss")
-    assert lines[("level=0.8", "idd_ua", "current")]["cells"]["hot"] == ("52", "pass")
+    assert lines[("level=0.4", "gain_db")] == {"cold": "70.5", "hot": "55.25"}
+    assert lines[("level=0.4", "swing_mv")]["hot"] == "-2.5"
+    assert lines[("level=0.8", "idd_ua")] == {"cold": "44.9", "hot": "52"}
 
 
-def test_row_applies_only_at_its_levels(tmp_path):
-    lines = table(good_log(), tmp_path)["lines"]
-    assert ("level=0.8", "swing_mv", "swing") not in lines
-    unbound = lines[("level=0.8", "swing_mv", "")]
-    assert collect.status(unbound, ["cold", "hot"]) == "reported"
-
-
-def test_row_without_bounds_is_reported(tmp_path):
-    line = table(good_log(), tmp_path)["lines"][("level=0.4", "out_v", "output_level")]
-    assert line["cells"]["hot"] == ("0.61", "reported")
-    assert collect.status(line, ["cold", "hot"]) == "reported"
-
-
-def test_stretch_row_stands_apart(tmp_path):
-    lines = table(good_log(), tmp_path)["lines"]
-    stretch = lines[("level=0.4", "swing_mv", "swing_stretch")]
-    assert collect.status(stretch, ["cold", "hot"]) == "miss at cold, hot (stretch)"
-
-
-def test_negative_value_misses_lone_max(tmp_path):
-    lines = table(good_log(), tmp_path)["lines"]
-    assert lines[("level=0.4", "idd_ua", "current")]["cells"]["hot"][1] == "miss"
-
-
-def test_range_is_judged_at_both_ends_in_either_order():
+def test_range_reads_the_same_in_either_order(tmp_path):
     assert collect.read_value("61.5..65") == (61.5, 65.0, "61.5 to 65")
     assert collect.read_value("65..61.5") == (61.5, 65.0, "61.5 to 65")
-    assert not collect.within(collect.read_value("59.5..66"), 60.0, None)
-    assert not collect.within(collect.read_value("66..59.5"), 60.0, None)
-    assert not collect.within(collect.read_value("1..2.5"), None, 2.0)
-    assert not collect.within(collect.read_value("2.5..1"), None, 2.0)
+    lines = table(good_log(), tmp_path)["lines"]
+    assert lines[("level=0.8", "gain_db")] == {"cold": "61.5 to 65", "hot": "59.5 to 66"}
 
 
-def test_miss_found_at_first_or_last_crossing(tmp_path):
-    text = good_log().replace("amp cold level=0.4: gain_db=70.5", "amp cold level=0.4: gain_db=50.5")
-    text = text.replace("amp hot level=0.4: gain_db=55.25", "amp hot level=0.4: gain_db=75.25")
-    gain = table(text, tmp_path)["lines"][("level=0.4", "gain_db", "gain")]
-    assert collect.status(gain, ["cold", "hot"]) == "miss at cold"
+def test_verdicts_are_signoffs_own_lines(tmp_path):
+    _, _, verdicts = read(good_log(), tmp_path)
+    assert verdicts == ["gain, missed on the schematic: 55.25 dB (at least 60) at hot level=0.4; "
+                        "4 values from 55.25 to 70.5, 2 outside",
+                        "current, met on the schematic: 52 uA (at most 60) at hot level=0.8; 4 values from 44.9 to 52"]
 
 
 def test_failed_run_marks_every_figure(tmp_path):
@@ -90,21 +60,18 @@ def test_failed_run_marks_every_figure(tmp_path):
         "amp hot level=0.8: gain_db=59.5..66, swing_mv=0.5, idd_ua=52, out_v=0.81",
         "amp hot level=0.8: ngspice: Error: timestep too small; see build/x/run.log")
     lines = table(text, tmp_path)["lines"]
-    for key in [("level=0.8", "gain_db", "gain"), ("level=0.8", "out_v", "output_level")]:
-        assert lines[key]["cells"]["hot"] == ("run failed", "failed")
-        assert collect.status(lines[key], ["cold", "hot"]) == "failed at hot"
+    assert lines[("level=0.8", "gain_db")]["hot"] == "run failed"
+    assert lines[("level=0.8", "out_v")]["hot"] == "run failed"
 
 
-def test_garbled_figure_fails(tmp_path):
+def test_garbled_figure_is_unreadable(tmp_path):
     text = good_log().replace("swing_mv=3,", "swing_mv=3.x1,")
-    line = table(text, tmp_path)["lines"][("level=0.8", "swing_mv", "")]
-    assert line["cells"]["cold"] == ("none", "failed")
+    assert table(text, tmp_path)["lines"][("level=0.8", "swing_mv")]["cold"] == "unreadable"
 
 
-def test_figure_missing_at_one_crossing_fails(tmp_path):
+def test_figure_missing_at_one_crossing(tmp_path):
     text = good_log().replace(" idd_ua=44.9,", "")
-    line = table(text, tmp_path)["lines"][("level=0.8", "idd_ua", "current")]
-    assert line["cells"]["cold"] == ("not printed", "failed")
+    assert table(text, tmp_path)["lines"][("level=0.8", "idd_ua")]["cold"] == "not printed"
 
 
 @pytest.mark.parametrize("change", [
@@ -134,7 +101,10 @@ def test_script_writes_table(tmp_path):
     text = output.read_text()
     assert text.startswith(".. Generated by crossings/collect.py")
     assert "Made by make crossings on the schematic" in text
-    assert '"level=0.4", "gain_db", "gain", "at least 60 dB", "70.5", "55.25 (miss)", "miss at hot"' in text
+    assert '"level=0.4", "gain_db", "70.5", "55.25"' in text
+    misses = text.split("Misses")[1].split("\nRows\n")[0]
+    assert "gain, missed on the schematic" in misses
+    assert "current, met" not in misses
 
 
 def test_script_fails_without_logs(tmp_path):
@@ -151,14 +121,13 @@ def test_script_fails_on_unknown_corner(tmp_path):
 
 
 def test_failed_run_listed_once_among_misses(tmp_path):
-    log = tmp_path / "amp.log"
-    log.write_text(good_log().replace(
+    text = good_log().replace(
         "amp hot level=0.8: gain_db=59.5..66, swing_mv=0.5, idd_ua=52, out_v=0.81",
-        "amp hot level=0.8: ngspice: Error: timestep too small; see build/x/run.log"))
-    _, runs = collect.read_log(log)
-    _, corners = collect.read_config(CASES / "small.toml", ROOT)
-    text = collect.render(runs, collect.collect(runs, rows()), corners, "Made here.")
-    misses = text.split("Misses")[1].split("\namp\n")[0]
-    assert misses.count("run failed") == 1
-    assert '"run failed: ngspice: Error: timestep too small"' in misses
-    assert misses.count("(miss)") == 3
+        "amp hot level=0.8: ngspice: Error: timestep too small; see build/x/run.log")
+    _, runs, verdicts = read(text, tmp_path)
+    corners = collect.read_corners(CASES / "small.toml", ROOT)
+    rendered = collect.render(runs, verdicts, collect.collect(runs), corners, "Made here.")
+    misses = rendered.split("Misses")[1].split("\nRows\n")[0]
+    assert misses.count("run failed") == 0
+    assert misses.count('"timestep too small"') == 0
+    assert misses.count("ngspice: Error: timestep too small") == 1
