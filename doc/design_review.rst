@@ -156,7 +156,8 @@ signoff/azlf.toml`` runs it at every landing.
        was decoupled with MOS capacitors.
      - The 40 pF bound now covers C_I, C_p and the summing-node capacitor only (35 pF). C_az, C_c and the
        pump's capacitors lie outside it.
-     - The README lists the capacitors. No run is needed.
+     - No run checks the budget itself: the filter's 35 pF is the sum of the cap_cmim values in lf_filter.
+       The larger C_az is covered by drift_rate and autozero_phase_margin (CI).
    * - W4
      - moderate
      - Pump matching was judged without mismatch only.

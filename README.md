@@ -46,21 +46,21 @@ The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-1
 | sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | | | | pending: smoke test only |
 | sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer | no violation, no negative slack | | | | pending: no flow yet |
 
-`signoff run signoff/opamp_core.toml` judges the drawn core alone. It passes DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must.
+`signoff run signoff/opamp_core.toml` judges the drawn core alone. In the CI run of commit 6828eda it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must.
 
-The project adds rows of its own for the budgets of the architecture:
+The project adds rows of its own for the budgets of the architecture, from the same run:
 
-| Row | Figure | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|---|
-| phases_gap | least gap between ordered switch edges | at least 5 ns | 19.5 ns | 18.3 ns, fast | met |
-| phases_reset_bypass | S_b gate while a reset hits TRACK | at most 0.2 V | 0.1 mV | 0.1 mV | met |
-| switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 1.9, 3.4 kOhm | 3.4, 5.5 kOhm, slow | met |
-| switch_ron_t | on-resistance of S_t over 0.4 to 0.8 V | at most 20 kOhm | 6.7 kOhm | 16.7 kOhm, slow | met |
-| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.55 mV/ms | 1.58 mV/ms, fast | met |
-| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -12.9 to 13.4% | 16.0%, slow, isel 0 | missed, pending |
-| pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | under 1 pA | 100 pA, fast | met |
-| pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | about 1 pA | 102 pA, fast | met |
-| pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -2.5% | 2.5% fast (UP); -2.5% typical (DN) | met |
+| Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|---|
+| phases_gap | least gap between ordered switch edges | at least 5 ns | 19.5 ns | 18.3 ns, fast | schematic | met |
+| phases_reset_bypass | S_b gate while a reset hits TRACK | at most 0.2 V | 0.1 mV | 0.1 mV | schematic | met |
+| switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 1.9, 3.4 kOhm | 3.4, 5.5 kOhm, slow | schematic | met |
+| switch_ron_t | on-resistance of S_t over 0.4 to 0.8 V | at most 20 kOhm | 6.7 kOhm | 16.7 kOhm, slow | schematic | met |
+| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.55 mV/ms | 1.58 mV/ms, fast | extracted core | met |
+| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -12.9 to 13.4% | 16.0%, slow, isel 0 | schematic | missed, pending |
+| pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | under 1 pA | 100 pA, fast | schematic | met |
+| pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | about 1 pA | 102 pA, fast | schematic | met |
+| pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -2.5% | 2.5% fast (UP); -2.5% typical (DN) | schematic | met |
 
 One wake run takes 41 to 49 s of one core (`signoff sim` of the wake bench at each corner). The spec group of this sign-off run took 1,701 s, on 5 cores while other runs shared the machine. What is not built yet, and every row that is missed, stands in signoff/pending, which CI prints.
 
@@ -96,7 +96,7 @@ Only the op-amp core is drawn. layout/lf_opamp_core.py takes the kit's PCells fr
 
 The block measures 89.2 by 42.0 um (3,746 um2), and the 2.5 pF Miller capacitor takes its left half. On the right, the PMOS mirror bank (xmref, xmtail, xm7 and xmbp, 36 fingers of 6.43/2 um) sits in two rows that face one shared iop gate bar, each row mirrored about the centre line, inside a ring of ties that holds the bank's n-well at vdd. Below the bank the input pair has its own n-well, tied to tail. Its fingers run dummy, A, B, B, A, dummy in one row (A is xm1, B is xm2), so that the two devices share one centroid, and the dummies have gate, source and drain on d1. The cascodes xm3c and xm4c and the mirror pair xm3 and xm4 are mirrored about the same line, with xm3 and xm4 on one shared vss strip. The second stage (xm6, and xm6c in four rows) and the nulling resistor lie left of the middle, next to the capacitor. The six rppd legs of the 120 kOhm cascode bias resistor run below a substrate rail.
 
-`signoff run signoff/opamp_core.toml` judges the drawn core: the kit's KLayout DRC deck finds no violation (antenna and density rules are not run), LVS matches all 16 devices and the six ports, and the extracted core alone meets the core_gain row. Extraction adds 190 fF of wiring capacitance, most of it on the supplies and on the iop bias line (75 fF). The high-impedance nodes carry 5.2 fF (d2) and 6.6 fF (d1), and out carries 49 fF including the bottom plate of C_c. Every bench of `signoff/azlf.toml` simulates the extracted netlist of the core in place of its schematic. The core had no estimated wire loads of its own, and the loads between blocks in cells/lf_core.spice stay.
+`signoff run signoff/opamp_core.toml` judges the drawn core: the kit's KLayout DRC deck finds no violation (antenna and density rules are not run), LVS matches all 16 devices and the six ports, and the extracted core alone meets the core_gain row. In the CI run of commit 6828eda, extraction adds 190 fF of wiring capacitance, most of it on the supplies and on the iop bias line (75 fF). The high-impedance nodes carry 5.2 fF (d2) and 6.6 fF (d1), and out carries 49 fF including the bottom plate of C_c. Every bench of `signoff/azlf.toml` simulates the extracted netlist of the core in place of its schematic. The core had no estimated wire loads of its own, and the loads between blocks in cells/lf_core.spice stay.
 
 ## Ports
 
@@ -137,7 +137,7 @@ The filter places these requirements on the multiplier around it:
 
 - ready low must hold the phase detector and the feedback divider in reset, and its rise releases both. Otherwise TRACK enables the pump onto a phase-detector pulse that has grown through the whole hold. The pump also needs about 0.5 us after it is enabled to reach its current, which this order leaves it, because the first comparison then comes one reference cycle after TRACK begins.
 - clk_ref must run until the sequencer has reached HOLD, two to four cycles after sleep rises. A reference that stops earlier leaves C_I connected to the disabled pump.
-- Leakage into the op-amp input moves the stored offset while the loop tracks, and the drift appears whole in the next wake step. Keep each stretch of TRACK within the lengths below, which hold the drift within 0.3 mV (the drift testbench, extracted op-amp core, any held level). A longer stretch needs a short pass through HOLD to re-zero.
+- Leakage into the op-amp input moves the stored offset while the loop tracks, and the drift appears whole in the next wake step. Keep each stretch of TRACK within the lengths below, which hold the drift within 0.3 mV (the drift testbench in the sign-off run of the Results, extracted op-amp core, any held level). A longer stretch needs a short pass through HOLD to re-zero.
 
 | Corner | Drift | Longest TRACK for 0.3 mV |
 |---|---|---|
