@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
-.PHONY: all sizing rtl wake layout layout-png test unit rtl-test signoff crossings clean
+.PHONY: all sizing rtl wake layout layout-png test unit rtl-test signoff crossings flow budget clean
 
 all: sizing rtl layout wake
 
@@ -59,8 +59,7 @@ unit: build/sizing/gmid.log
 
 rtl-test: rtl
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/smoke.vvp tests/rtl/lf_sequencer_smoke.sv rtl/lf_sequencer.sv
-	vvp -n build/rtl/smoke.vvp
+	SIGNOFF_DIR=$(CURDIR)/build/rtl $(PYTHON) benches/sequencer.py
 
 signoff: rtl layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
@@ -85,6 +84,30 @@ crossings: rtl layout
 	$(call crossings_group,pump_increment,pump increment,$(CROSSINGS_ALL),)
 	$(call crossings_group,wake,wake,$(CROSSINGS_ALL),--at vhold=0.4$(COMMA)0.6$(COMMA)0.8)
 	$(PYTHON) crossings/collect.py build/crossings doc/crossings_table.rst
+
+# error budget from the model bench at every corner, outside CI
+BUDGET_CORNERS := typ_1p20V_25C slow_1p08V_m40C fast_1p32V_85C
+
+budget: rtl layout
+	rm -rf build/budget
+	for corner in $(BUDGET_CORNERS); do \
+	  $(SIGNOFF) sim signoff/azlf.toml model --corner $$corner --samples 0 --out build/budget/$$corner -j 1 \
+	    > build/budget-$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) model/budget.py build/budget doc/error_budget_table.rst
+
+# run the sequencer through the kit's stock OpenROAD flow, outputs under build/flow/run
+flow:
+	$(PYTHON) flow/run.py build/flow/run
+
+# datasheet figures from one sign-off run and its model record
+PLOTS_VALUES ?= build/signoff/azlf/spec/values.csv
+PLOTS_MODEL ?= build/signoff/azlf/spec/model/typ_1p20V_25C/model.json
+PLOTS_RUN ?= signoff run signoff/azlf.toml
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py --values $(PLOTS_VALUES) --model $(PLOTS_MODEL) --run "$(PLOTS_RUN)"
 
 clean:
 	rm -rf build

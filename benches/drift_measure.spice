@@ -38,17 +38,17 @@ ac lin 1 10k 10k
 let caz = imag(vground_n#branch / v(x)) / (2 * pi * real(frequency))
 
 * report, or void the figures when vout is off vhold or nothing joins x to n
-* A void run prints no figure, so a row on it fails.
+* A void run prints no figure, so a row on it fails. The leakage stands without C_az.
 if $vout_error gt 0.02
   echo "vout is off vhold by more than 20 mV: the operating point is void"
 else
+  let leak_pa = $leak * 1e12
+  echo "leak_pa = $&leak_pa"
   if caz lt 0.1p
     echo "under 0.1 pF from x to n: C_az is missing and the drift is void"
   else
     let rate = $leak / caz
-    let leak_pa = $leak * 1e12
     let caz_pf = caz * 1e12
-    echo "leak_pa = $&leak_pa"
     echo "caz_pf = $&caz_pf"
     echo "drift_mv_per_ms = $&rate"
     if abs(rate) gt 1e-9

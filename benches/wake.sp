@@ -39,7 +39,8 @@ cosc vctrl 0 0.5p
 * held nodes start at the held level
 .ic v(vctrl)={vhold} v(xtop.xcore.tp)={vhold} v(xtop.xcore.xfilt.ci)={vhold} v(xtop.xcore.xfilt.rmid)={vhold} v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4 v(xtop.xcore.vout)=0.4
 
-.tran 5n 96u 0 100n
+* End 10 ns after TRACK begins, before lf_phases enables the pump, because nothing later is read.
+.tran 5n 94.76u 0 100n
 
 .control
 save vdd vctrl vref ready xtop.hold xtop.xcore.tp xtop.xcore.x xtop.xcore.n xtop.xcore.vout

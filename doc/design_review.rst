@@ -72,39 +72,50 @@ signoff/azlf.toml`` runs it at every landing.
      - Five phases cannot form a single-step Gray cycle, so a two-bit step passed through AUTO_ZERO for a
        moment.
      - Four phases in a 2-bit Gray cycle, every output registered from its decode, reset into HOLD.
-     - The Icarus smoke test in ``make test`` (reset into HOLD, no unknown output, all four phases in Gray
-       order). The full sequencer_bench with sleep and reset in every phase is not built yet.
+     - sequencer_bench and sequencer_reset (CI): the self-checking testbench checks the phase register's
+       Gray steps, one output edge per clock, no output pulse under a cycle, and sleep and reset in every
+       phase against its own phase model, and counts unknown output bits after reset. 0 failures and 0
+       unknown bits over 5,245 reference cycles.
    * - R8
      - serious
      - With the sampling delay of the 160 kHz reference, 16 uA with R_z / 2 keeps about 25 degrees of
        multiplier margin, and 16 uA with the full R_z is past the stability limit.
-     - The datasheet recommends isel = rsel, and the increment bench ties them.
-     - The model bench's table of margins is not built yet.
+     - The datasheet recommends isel = rsel, and the increment bench ties them. The sampled margin of 16 uA
+       with R_z / 2 is 37 to 38 degrees rather than 25, because C_p spreads the proportional kick, but its
+       gain margin is only 3.2 to 4.0 dB, so the datasheet bounds the oscillator gain for that pairing.
+     - The model bench (CI, typical transistors) prints the sampled and continuous margins and the gain
+       margin of all four pairings at res and cap wcs, typ and bcs. 4 uA with R_z keeps 54 to 56 degrees,
+       and 16 uA with the full R_z is unstable at every corner, by 0.35 to 0.56 dB.
    * - R9
      - serious
      - The wake sequence needs 14 reference cycles, not 12, so the read fell outside the planned run.
      - The wake bench runs 96 us: reset into HOLD, WAKE, TRACK, PUMP_OFF, 50 us of HOLD and WAKE. The
-       planted circuit fault aims at pump_mismatch, a DC bench.
+       planted circuit faults aim at pump_mismatch, a DC bench, and at function_typical, one wake run at
+       the typical corner.
      - One wake run takes 41 to 49 s of one core. The spec group of the last ``signoff run`` took 1,701 s
        on 5 cores while other runs shared the machine.
    * - R10
      - minor
      - R_z of 1.3 MOhm in 0.5 um rppd is 2.5 mm of line.
      - Kept at 0.5 um (two halves of 1250 um), because R_z sets a zero, not a ratio.
-     - The model's margins at res wcs and bcs are not built yet.
+     - The model bench measures R_z, C_I and C_p at res and cap wcs, typ and bcs (1,383, 1,269 and
+       1,156 kOhm) and takes the spread into the margins (CI).
    * - R11
      - minor
      - If the reference stops as sleep rises, the sequencer never leaves TRACK and the pump stays enabled.
-     - The RTL gates pump_en with the raw sleep input.
-     - Not covered yet: the stopped-clock case belongs to the sequencer_bench, which is not built.
+     - The RTL gates pump_en, and now ready too, with the raw sleep input.
+     - sequencer_bench (CI) stops the clock high and low in every phase and checks that pump_en falls with
+       raw sleep.
    * - C1
      - serious
      - The multiplier sleeps while clk_ref runs, so a plain PFD raises UP at the next reference edge and
        holds it. TRACK then enables the pump onto a pulse of about half a cycle, 12.5 pC or 0.39 V on
        32 pF, after the wake step has been read.
      - Not fixed in the circuit. The README requires that ready low holds the PFD and the feedback divider
-       in reset. Keeping the pump off until up and dn have both been low needs up and dn in lf_phases.
-     - Still open, and listed in signoff/pending. A wake run with UP high through HOLD is not built.
+       in reset. The sequencer testbench found that ready could rise while sleep held the pump off, so ready
+       is now the pump enable itself (see the design note on ready and sleep).
+     - sequencer_bench (CI) checks that ready is low from PUMP_OFF to the end of WAKE and never rises
+       before pump_en. No wake run with UP high through HOLD exists, because the PFD lies outside the IP.
    * - C2
      - serious
      - In TRACK, n floats on C_az, and leakage there moves x. At hold entry C_I stores vctrl minus the
@@ -117,8 +128,10 @@ signoff/azlf.toml`` runs it at every landing.
      - serious
      - If clk_ref stops after sleep rises, the filter stays in PUMP_OFF or TRACK with C_I connected to a
        disabled pump whose leakage drifts the control voltage.
-     - Not fixed in the logic. The README requires that clk_ref runs until hold is reached.
-     - Still open, and listed in signoff/pending.
+     - Not fixed in the logic. The README requires that clk_ref runs until hold is reached, and raw sleep
+       cuts the pump in the meantime.
+     - sequencer_bench (CI) stops the clock in every phase and checks that pump_en and ready fall with raw
+       sleep. The leakage of the disabled pump onto C_I is bounded by pump_disabled_leakage (CI).
    * - C4
      - serious
      - Read three R_z C_p after the last pulse, the increment still holds about 8% of the proportional step,
@@ -175,8 +188,9 @@ signoff/azlf.toml`` runs it at every landing.
      - Not fixed in the circuit. A split enable was built with larger pump sources and left out with them
        (see the design note on the first pulse after enable). The README requires that ready low holds
        the phase detector in reset, so its first comparison comes one cycle after the pump is enabled.
-     - The reviewer's wake run with a pulse at TRACK entry, by hand. No row covers it, and the case is
-       listed in signoff/pending.
+     - The reviewer's wake run with a pulse at TRACK entry, by hand. sequencer_bench (CI) checks that
+       ready never rises before pump_en, which the README's order relies on. No row covers the first pulse
+       on transistors, because the PFD lies outside the IP.
    * - D2
      - minor
      - A reset in TRACK moves hold, sr_on and pump_on together, and S_b closed for 0.27 ns while S_r was

@@ -71,13 +71,11 @@ module lf_sequencer (
             phase      <= HOLD;
             hold_count <= 2'b10;
             hold_n     <= 1'b0;
-            ready      <= 1'b0;
             pump_q     <= 1'b0;
         end else begin
             phase      <= phase_next;
             hold_count <= (phase_next == HOLD) ? hold_count_next : 2'b00;
             hold_n     <= (phase_next != HOLD);
-            ready      <= (phase_next == TRACK);
             pump_q     <= (phase_next == TRACK);
         end
     end
@@ -90,9 +88,12 @@ module lf_sequencer (
             sr_on <= (phase != HOLD);
     end
 
-    // Gate the pump with raw sleep
+    // Gate the pump and ready with raw sleep
     // Sleep cuts the pump directly because a stopped reference would leave
-    // the phase register in TRACK.
+    // the phase register in TRACK. ready is the same signal, so that the
+    // phase detector leaves reset exactly when the pump is enabled, also
+    // when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
     assign pump_en = pump_q & ~sleep;
+    assign ready   = pump_en;
 
 endmodule

@@ -47,12 +47,14 @@ def test_missing_caz_is_void(tmp_path):
     log, figures = run_deck(tmp_path, known("20p", 0))
     assert "C_az is missing" in log
     assert "drift_mv_per_ms" not in figures
+    assert figures["leak_pa"] == pytest.approx(20.0, rel=1e-3)
 
 
 def test_misplaced_output_is_void(tmp_path):
     log, figures = run_deck(tmp_path, known("20p", "2p", amp_offset=0.1))
     assert "operating point is void" in log
     assert "drift_mv_per_ms" not in figures
+    assert "leak_pa" not in figures
 
 
 def test_missing_circuit_is_void(tmp_path):

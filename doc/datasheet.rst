@@ -1,0 +1,519 @@
+Auto-zeroed loop filter
+=======================
+
+The IP is the charge pump and active loop filter of a duty-cycled clock multiplier on IHP SG13G2. The
+multiplier locks to a 160 kHz reference and then sleeps while the filter holds its control voltage (vctrl)
+on a 30 pF integrating capacitor. During hold the op-amp is placed in unity feedback and stores its offset
+on the auto-zero capacitor C_az. The summing node therefore returns to the reference when the loop
+closes again. The figure that matters to you is the wake step, which is vctrl one reference cycle after
+the loop closes, minus its value when hold began. Every device is sg13_lv, and a small sequencer places
+the phases against the reference clock.
+
+::
+
+    ibias -> [lf_bias] ==bias==> [lf_pump] <- up, dn, isel, pump_en
+                                     |
+                                     x ---[S_x]--- vref          (3 pF to vss on x)
+                                     |
+                  +------------------+--------------------------+
+                  |                  |                +--[S_b]-150k--+
+                  |                  |                |              |
+                 C_az               C_p            C_I -- R_z ------ t' --[S_r]--+
+                  |                  |             (lf_filter, rsel)             |
+                  n                  +-------------------------------------------+-- t = vctrl -> 0.5 pF
+                  |                                                              |
+      vref -(+) [lf_opamp_core] --- vout -----------------------------[S_t]------+
+            (-)       |
+             n -------+-----[S_az]------ vout
+
+    clk_ref, rst_n, sleep -> [lf_sequencer] -> hold, sr_on, pump_on -> [lf_phases] -> switch gates, pump_en
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 18 60
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - one supply for every block
+   * - ibias
+     - input
+     - 2 uA into the pin
+     - reference current, sunk by an NMOS diode
+   * - vref
+     - input
+     - 0.40 V
+     - op-amp non-inverting input and hold clamp
+   * - up, dn
+     - input
+     - CMOS
+     - phase-detector pulses, up raises vctrl
+   * - isel
+     - input
+     - CMOS
+     - pump current, 0 gives 4 uA and 1 gives 16 uA
+   * - rsel
+     - input
+     - CMOS
+     - zero resistor R_z, 0 gives 1.3 MOhm and 1 gives 0.65 MOhm
+   * - clk_ref
+     - input
+     - CMOS, 160 kHz
+     - sequencer clock
+   * - rst_n
+     - input
+     - CMOS
+     - asynchronous reset into HOLD, on a falling edge
+   * - sleep
+     - input
+     - CMOS
+     - hold request, synchronised in the sequencer
+   * - vctrl
+     - output
+     - 0.4 to 0.8 V
+     - control voltage, for a 0.5 pF load
+   * - ready
+     - output
+     - CMOS
+     - high in TRACK while sleep is low, the same signal as the pump enable
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 25
+     - 85
+     - C
+   * - Bias current into ibias
+     -
+     - 2
+     -
+     - uA
+   * - Reference vref
+     -
+     - 0.40
+     -
+     - V
+   * - Reference clock clk_ref
+     -
+     - 160
+     -
+     - kHz
+   * - Held level of vctrl
+     - 0.4
+     -
+     - 0.8
+     - V
+   * - Load on vctrl
+     -
+     - 0.5
+     -
+     - pF
+   * - HOLD length
+     - 12.5
+     - 50
+     -
+     - us
+
+The results below hold for a HOLD of 50 us. HOLD lasts at least two reference cycles, and a longer hold
+adds droop at the rate of the droop figure.
+
+Operation
+---------
+
+In TRACK the op-amp, with C_az in series with its inverting input, integrates the pump current on R_z and
+C_I in parallel with C_p. An UP pulse draws current out of the summing node x, so vctrl rises. When you
+assert sleep, the sequencer passes through PUMP_OFF for one cycle and enters HOLD. At hold entry S_r opens,
+then S_t, then S_x closes and then S_az, with about 20 ns between edges. The op-amp then sits in unity feedback
+at vref plus its offset, which C_az stores, while C_I holds the control voltage on t'. HOLD lasts as long
+as sleep is high.
+
+When you release sleep, the sequencer enters WAKE. S_az opens, then S_x, and S_t closes, so the loop
+closes through C_p alone while the output slews to the held level. On the falling clock edge half a cycle
+later S_r joins C_I again, together with S_b, which bypasses R_z with 150 kOhm. One cycle after wake the
+sequencer returns to TRACK, raises ready and enables the pump after S_b has opened. Sleep also gates the
+pump enable and ready directly, so no pulse reaches the filter once sleep is high, even with a stopped
+reference, and ready never rises while the pump is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Gray code
+     - Pump
+     - S_r
+     - S_b
+     - S_t
+     - S_x
+     - S_az
+     - ready
+   * - TRACK
+     - 00
+     - on
+     - on
+     - off
+     - on
+     - off
+     - off
+     - 1
+   * - PUMP_OFF
+     - 01
+     - off
+     - on
+     - on
+     - on
+     - off
+     - off
+     - 0
+   * - HOLD
+     - 11
+     - off
+     - off
+     - off
+     - off
+     - on
+     - on
+     - 0
+   * - WAKE
+     - 10
+     - off
+     - off, on after half a cycle
+     - as S_r
+     - on
+     - off
+     - off
+     - 0
+
+The multiplier around the filter must meet these requirements:
+
+- ready low must hold the phase detector and the feedback divider in reset, and its rise releases both.
+  Otherwise the pump is enabled onto a phase-detector pulse that has grown through the whole hold. The
+  pump needs about 0.5 us after it is enabled to reach its current, and this order leaves it that time.
+- clk_ref must run until the sequencer has reached HOLD, two to four cycles after sleep rises. A
+  reference that stops earlier leaves C_I connected to the disabled pump.
+- Each stretch of TRACK must stay within the lengths given under TRACK length.
+
+Pump current and zero resistor
+------------------------------
+
+You should set isel = rsel. The pairing of 4 uA with 1.3 MOhm places the crossover of the multiplier loop
+near a tenth of the reference. The pairing of 16 uA with 0.65 MOhm doubles it, with less phase margin,
+and suits short acquisition bursts. 16 uA with the full R_z is unstable because of the sampling delay of
+the reference, so you must not use it.
+
+The model bench computes the phase margin and the gain margin of the sampled loop for each pairing, with
+R_z, C_I and C_p measured at res and cap wcs, typ and bcs on typical transistors, for a multiplier of
+N = 100 and an oscillator gain of 2 MHz/V (``make budget``, the model bench at typ_1p20V_25C). The loop
+figure below shows the open loop of each pairing with the nominal filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - isel, rsel
+     - Crossover (typ)
+     - Phase margin (wcs, typ, bcs)
+     - Gain margin (wcs, typ, bcs)
+   * - 0, 0 (4 uA, 1.3 MOhm)
+     - 16.2 kHz
+     - 55.5, 55.6, 54.2 deg
+     - 11.5, 11.5, 11.7 dB
+   * - 1, 1 (16 uA, 0.65 MOhm)
+     - 37.9 kHz
+     - 37.0, 38.1, 38.3 deg
+     - 3.2, 3.6, 4.0 dB
+   * - 0, 1 (4 uA, 0.65 MOhm)
+     - 10.5 kHz
+     - 47.3, 43.3, 38.8 deg
+     - 15.2, 15.6, 16.1 dB
+   * - 1, 0 (16 uA, 1.3 MOhm)
+     - none
+     - unstable
+     - -0.5, -0.6, -0.3 dB
+
+The pairing of 16 uA with 0.65 MOhm keeps only 3.2 dB of gain margin, so an oscillator gain more than
+about 40% above 2 MHz/V makes it unstable. Bound the oscillator gain accordingly if you use it.
+
+The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA or 50 ns at
+16 uA. Pulses in lock are far shorter, but long acquisition pulses saturate the output for a while.
+
+TRACK length
+------------
+
+In TRACK the inverting input n floats on C_az, so leakage into n moves the stored offset, and the drift
+appears whole in the next wake step. You should keep each stretch of TRACK within the lengths below,
+which hold the drift within 0.3 mV at any held level. A longer stretch needs a short pass through HOLD to
+re-zero.
+
+The drift rates come from the drift testbench in the sign-off run of 2026-12-21
+(``signoff run signoff/azlf.toml``) on the extracted op-amp core. The lengths are rounded down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift, fastest held level
+     - Longest TRACK for 0.3 mV
+   * - typ_1p20V_25C
+     - 0.55 mV/ms
+     - 540 us
+   * - slow_1p08V_m40C
+     - 0.20 mV/ms
+     - 1,500 us
+   * - fast_1p32V_85C
+     - 1.58 mV/ms
+     - 190 us
+
+Results
+-------
+
+Every figure in this table comes from the sign-off run of 2026-12-21 at 02:46 UTC (``signoff run
+signoff/azlf.toml``), except model_agreement, which comes from ``make budget`` on the same circuits after
+the model's last change. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and
+fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). Rows with mismatch use ten fixed-seed samples and are
+judged at the mean plus and minus three sigma. The source says whether a figure rests on the extracted
+op-amp core or on the schematic alone. Rows marked stretch gate nothing. The rows from phases_gap on
+are the project's own, and the others are those of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 14 22 10 12
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst case
+     - Source
+     - Status
+   * - function_typical
+     - wake step at 0.6 V, whole circuit with the sequencer, typical corner
+     - within 2 mV
+     - 0.081 mV
+     - extracted core
+     - met
+   * - function
+     - the same at every corner
+     - within 2 mV
+     - 0.148 mV, fast
+     - extracted core
+     - met
+   * - wake_step
+     - wake step after a 50 us hold at 0.4, 0.6 and 0.8 V, 3 sigma
+     - within 2 mV
+     - 0.244 mV, fast, 0.8 V
+     - extracted core
+     - met
+   * - wake_step_stretch
+     - the same
+     - within 1 mV
+     - 0.244 mV, fast, 0.8 V
+     - extracted core
+     - met (stretch)
+   * - offset_before_autozero
+     - op-amp offset stored on C_az, 3 sigma
+     - reported
+     - -6.8 to 5.2 mV, slow
+     - extracted core
+     - reported
+   * - offset_after_autozero
+     - x minus vref in TRACK, 3 sigma
+     - reported
+     - 0.25 mV, fast, 0.4 V
+     - extracted core
+     - reported
+   * - hold_droop
+     - change of t' over 50 us of HOLD, fast corner
+     - within 0.5 mV
+     - 0.10 mV, 0.4 V
+     - extracted core
+     - met
+   * - opamp_gain
+     - op-amp DC gain in the loop
+     - at least 66 dB
+     - 79.5 dB, slow, 0.8 V
+     - extracted core
+     - met
+   * - opamp_phase_margin
+     - op-amp loop margin in TRACK, in WAKE and with S_b closed
+     - at least 55 deg
+     - 64.7 deg, fast, 0.8 V
+     - extracted core
+     - met
+   * - autozero_phase_margin
+     - op-amp margin in unity feedback through S_az
+     - at least 55 deg
+     - 61.3 deg, fast
+     - extracted core
+     - met
+   * - pump_mismatch
+     - up against down current at 0.35 to 0.45 V
+     - within 3%
+     - 0.44%, fast, isel 0
+     - schematic
+     - met
+   * - increment_up
+     - rise per eight UP pulses against 8 I t / C
+     - within 5%
+     - 3.9%, fast, isel 0
+     - extracted core
+     - met
+   * - increment_down
+     - fall per eight DN pulses against 8 I t / C
+     - within 5%
+     - 5.5%, typical, isel 1
+     - extracted core
+     - missed
+   * - supply_current
+     - supply current while tracking, typical corner
+     - at most 200 uA
+     - 46.8 uA, isel 1
+     - extracted core
+     - met
+   * - input_noise
+     - op-amp input noise at 1 MHz, an estimate from .noise
+     - at most 25 nV/rtHz
+     - 47.2 nV/rtHz, fast
+     - extracted core
+     - missed (stretch)
+   * - model_agreement
+     - model minus transistors on the wake step at 0.4, 0.6 and 0.8 V, typical corner
+     - within 0.5 mV
+     - -0.021 mV, 0.8 V (``make budget``)
+     - model against extracted core
+     - met
+   * - sequencer_bench, sequencer_reset
+     - self-checking testbench of the sequencer and unknown outputs after reset, Icarus
+     - 0 failures, 0 unknown outputs
+     - 0 and 0
+     - RTL
+     - met
+   * - sequencer_routing, sequencer_slack_slow, sequencer_slack_fast
+     - the sequencer through the kit's OpenROAD flow, 5% derate
+     - no violation, no negative slack
+     - 0 violations, 0.276 ns slow, 0.116 ns fast
+     - routed layout
+     - met
+   * - phases_gap
+     - least gap between ordered switch edges
+     - at least 5 ns
+     - 18.3 ns, fast
+     - schematic
+     - met
+   * - phases_reset_bypass
+     - S_b gate while a reset hits TRACK
+     - at most 0.2 V
+     - 0.14 mV, typical
+     - schematic
+     - met
+   * - switch_ron_az, switch_ron_x
+     - on-resistance of S_az and S_x at 0.40 V
+     - at most 10 kOhm
+     - 3.4 and 5.5 kOhm, slow
+     - schematic
+     - met
+   * - switch_ron_t
+     - on-resistance of S_t over 0.4 to 0.8 V
+     - at most 20 kOhm
+     - 16.7 kOhm, slow
+     - schematic
+     - met
+   * - drift_rate
+     - drift of the stored offset while tracking
+     - within 3 mV/ms
+     - 1.58 mV/ms, fast, 0.8 V
+     - extracted core
+     - met
+   * - pump_mismatch_3sigma
+     - up against down current over ten mismatch samples, 3 sigma
+     - within 3%
+     - 16.0%, slow, isel 0
+     - schematic
+     - missed
+   * - pump_disabled_leakage
+     - pump output current with pump_en low
+     - within 0.5 nA
+     - 100 pA, fast
+     - schematic
+     - met
+   * - pump_idle_leakage
+     - enabled pump output current between pulses
+     - within 0.5 nA
+     - 102 pA, fast
+     - schematic
+     - met
+   * - pump_charge_up, pump_charge_down
+     - charge of one 0.4 pC pulse into a held output
+     - within 5%
+     - 2.5%, fast (UP), -2.5%, typical (DN)
+     - schematic
+     - met
+
+Three rows are missed in this run. The row increment_down misses with isel = 1, at 5.5% at the typical
+corner and 4.2% at the fast corner, while every figure with isel = 0 and every UP figure meets its limit.
+The row pump_mismatch_3sigma reaches 8.6 to 16.0% at 3 sigma, depending on corner, current and output
+level, because of the 1:1 NMOS mirrors of the pump. The row input_noise is a stretch row and gates
+nothing.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices are silent in transient runs. The model therefore
+estimates the noise of the wake step from a .noise analysis of the op-amp in HOLD, as the noise that S_az
+samples at each of the two auto-zeros. ``make budget`` gives 3 sigma of the wake step from that noise as
+0.52 mV at typical, 0.44 mV at the slow corner and 0.60 mV at the fast corner, at every held level. Most
+of it is the op-amp's noise in the auto-zero bandwidth, because kT/C of C_az alone is 23 uV at typical.
+The transient runs of the results are noiseless, so their wake-step figures do not contain this noise.
+Added to the worst transistor figure, 0.24 mV, the estimate stays inside the 2 mV of the specification
+but takes most of the 1 mV stretch limit.
+
+Figures
+-------
+
+The first figure shows the wake step against the held level, with the mean and the band of 3 sigma at
+each corner, and the model's nominal step at typical.
+
+.. image:: figures/wake_step.png
+
+The droop figure draws the change of t' and t over the hold time from the model's leakage at typical.
+Its points are the measured droop of t' at the fast corner after 50 us.
+
+.. image:: figures/hold_droop.png
+
+The loop figure gives the gain and phase of the open loop of the clock multiplier for the four
+pairings of isel and rsel, from the model with the nominal filter.
+
+.. image:: figures/loop_gain.png
+
+The pump figure shows the up against down current of the pump over its output voltage.
+
+.. image:: figures/pump_mismatch.png
+
+The increment figure gives the error of eight UP or DN pulses at each corner and pump current.
+
+.. image:: figures/increment.png
+
+The last figure shows the drift of the stored offset against the TRACK length, with the budget of
+0.3 mV.
+
+.. image:: figures/drift.png

@@ -23,7 +23,7 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 at the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (02:46 UTC, on the circuits, benches and RTL of the commit that added the model), except model_agreement, which comes from `make budget` on the same tree after the model's last change. The run covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -42,9 +42,9 @@ The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-1
 | increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 2.6% (isel 0), 5.5% (isel 1) | 5.5%, typical, isel 1 | extracted core | missed, pending |
 | supply_current | supply current while tracking | at most 200 uA | 46.8 uA | (typical only) | extracted core | met |
 | input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.0 nV/rtHz | 47.2 nV/rtHz, fast | extracted core | missed, gates nothing |
-| model_agreement | model against transistors, wake step | within 0.5 mV | | | | pending: no model yet |
-| sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | | | | pending: smoke test only |
-| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer | no violation, no negative slack | | | | pending: no flow yet |
+| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.005 to -0.021 mV | (typical only) | model against extracted core | met |
+| sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | 0, 0 | (no corner) | RTL | met |
+| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.276 ns slow, 0.116 ns fast (hold) | routed layout | met |
 
 `signoff run signoff/opamp_core.toml` judges the drawn core alone. In the CI run of commit 6828eda it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must.
 
@@ -62,7 +62,21 @@ The project adds rows of its own for the budgets of the architecture, from the s
 | pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | about 1 pA | 102 pA, fast | schematic | met |
 | pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -2.5% | 2.5% fast (UP); -2.5% typical (DN) | schematic | met |
 
-One wake run takes 41 to 49 s of one core (`signoff sim` of the wake bench at each corner). The spec group of this sign-off run took 1,701 s, on 5 cores while other runs shared the machine. What is not built yet, and every row that is missed, stands in signoff/pending, which CI prints.
+One wake run takes 41 to 49 s of one core (`signoff sim` of the wake bench at each corner). The spec group of this sign-off run took 1,383 s on 6 cores while `make budget` shared the machine, and its three planted faults are each caught: a pump leg one unit short, C_az drawn 7.3 um square instead of 73 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Every row that is missed stands in signoff/pending, which CI prints.
+
+## Model
+
+model/wake.py gives the wake step as the sum of its causes, from block simulations that the model bench (`python3 -m model.bench`, the command bench model) runs at the corner on the same netlists: the op-amp's input error against its output level, the step that S_az leaves on n, the capacitances of the switch network, the leakage into t, the C_I island, x and n, the islands after a hold entry with the real op-amp, and the charge that the switches put on x at wake with x held by an ideal integrator. The bench then runs the whole circuit's wake testbench at 0.4, 0.6 and 0.8 V and prints the model minus the transistors. doc/error_budget.rst splits the wake step among its terms at every corner and level (`make budget`).
+
+| Corner | Model at 0.4, 0.6, 0.8 V | Transistors at 0.4, 0.6, 0.8 V | Noise, 3 sigma (estimate) |
+|---|---|---|---|
+| typ_1p20V_25C | -0.001, 0.071, 0.163 mV | 0.004, 0.081, 0.185 mV | 0.52 mV |
+| slow_1p08V_m40C | 0.017, 0.047, 0.095 mV | 0.019, 0.076, 0.147 mV | 0.44 mV |
+| fast_1p32V_85C | 0.080, 0.156, 0.252 mV | 0.076, 0.148, 0.239 mV | 0.60 mV |
+
+The transistor figures are nominal, without mismatch, from the same `make budget` run. The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
+
+model/loop_margin.py gives the phase and gain margins of the sampled multiplier loop for the four pairings of isel and rsel, with R_z, C_I and C_p measured at res and cap wcs, typ and bcs. The datasheet (doc/datasheet.rst) tabulates them, with the main curves that doc/plots.py draws from a sign-off run.
 
 ## Tools
 
@@ -72,8 +86,10 @@ The project needs these tools on the path. The machine image provides them, and 
 |---|---|
 | `signoff` | The project's sign-off. It runs every bench at every corner and judges each row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 with d_cosim | Benches, with the sequencer co-simulated on Icarus |
-| Icarus Verilog 13 | The sequencer, compiled for d_cosim, and its smoke test |
-| Python 3 with pytest | Sizing from the gm/ID tables, and the project's own tests |
+| Icarus Verilog 13 | The sequencer, compiled for d_cosim, and its self-checking testbench |
+| OpenROAD-flow-scripts in `$FLOW_HOME` | The kit's stock flow for the sequencer, at the slow and fast corners |
+| Python 3 with pytest and numpy | Sizing from the gm/ID tables, the model, and the project's own tests; `.ci/run` installs pytest and numpy from Debian when they are missing |
+| matplotlib for Python 3 | The datasheet's curves (`make plots`), outside CI; Debian's python3-matplotlib |
 | KLayout's Python module with gdstk | The layout script of the op-amp core, which takes the kit's PCells through KLayout and places them with gdstk; `.ci/run` installs gdstk |
 
 ## Build and test
@@ -82,8 +98,11 @@ Run these from the top of the repository, with the PDK in `$PDK_ROOT`:
 
 ```
 make          # gm/ID tables, device sizes, the sequencer, and the wake step at typical
-make test     # own tests, the sequencer smoke test, then signoff run on each configuration
+make test     # own tests, the sequencer testbench, then signoff run on each configuration
 make crossings JOBS=3   # shortest benches at the crossings of the ranges, outside CI
+make budget   # the model bench at the three corners and the error-budget table, outside CI
+make flow     # the sequencer through the kit's stock OpenROAD flow, outputs under build/flow/run
+make plots    # the datasheet's curves from a sign-off run's values and model record
 ```
 
 `make` prints the sizes that the cells carry, then the wake figures of one run at the typical corner with 0.6 V held. `make test` ends with the sign-off verdict of `signoff/azlf.toml`.
@@ -112,7 +131,7 @@ The block measures 89.2 by 42.0 um (3,746 um2), and the 2.5 pF Miller capacitor 
 | rst_n | input | CMOS | asynchronous reset into HOLD, on a falling edge |
 | sleep | input | CMOS | hold request, synchronised in the sequencer |
 | vctrl | output | 0.4 to 0.8 V | control voltage, for a 0.5 pF load |
-| ready | output | CMOS | high in TRACK |
+| ready | output | CMOS | high in TRACK while sleep is low, the same signal as the pump enable |
 
 ## Operation
 
@@ -125,11 +144,11 @@ In TRACK the op-amp, with C_az in series with its inverting input, integrates th
 | HOLD | 11 | off | off | off | off | on | on | 0 |
 | WAKE | 10 | off | off, on after half a cycle | as S_r | on | off | off | 0 |
 
-Sleep also gates the pump enable directly, so no pulse reaches the filter once sleep is high, even with a stopped reference.
+Sleep also gates the pump enable and ready directly, so no pulse reaches the filter once sleep is high, even with a stopped reference. ready is the pump enable itself, so the phase detector leaves reset exactly when the pump is enabled, also when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
 
 ## Using the filter
 
-Use isel = rsel. The 4 uA and 1.3 MOhm pairing places the crossover near a tenth of the reference, and 16 uA with 0.65 MOhm doubles it for short acquisition bursts. 16 uA with the full R_z is past the stability limit of the sampled loop.
+Use isel = rsel. The 4 uA and 1.3 MOhm pairing places the crossover near a tenth of the reference, with 54 to 56 degrees and 11.5 dB of margin in the sampled loop (model bench, passives wcs to bcs, N = 100, 2 MHz/V). 16 uA with 0.65 MOhm doubles the crossover for short acquisition bursts, with 37 to 38 degrees but only 3.2 to 4.0 dB of gain margin, so bound the oscillator gain if you use it. 16 uA with the full R_z is unstable at every corner.
 
 The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA or 50 ns at 16 uA, so long acquisition pulses saturate the output for a while.
 
@@ -162,6 +181,8 @@ S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the layout script of the op-amp core and its picture script |
 | crossings/ | the configuration and collector of the crossing runs |
+| model/ | the Python model of the wake step and of the sampled multiplier loop, its block decks and its bench |
+| flow/ | the OpenROAD flow script of the sequencer, its constraints and report readers |
 | tests/ | own tests, their inputs and the planted faults |
 | doc/ | the design review, the crossing runs, the layout picture and the notes on design failures |
 
