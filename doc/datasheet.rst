@@ -399,7 +399,7 @@ are the project's own, and the others are those of the specification.
    * - model_agreement
      - model minus transistors on the wake step at 0.4, 0.6 and 0.8 V, typical corner
      - within 0.5 mV
-     - -0.021 mV, 0.8 V (``make budget``)
+     - -0.022 mV, 0.8 V (``make budget``)
      - model against extracted core
      - met
    * - sequencer_bench, sequencer_reset

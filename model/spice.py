@@ -117,5 +117,5 @@ def run(name, deck, folder, expected):
 
 def block(name, header, netlist, folder, params, expected):
     """Run a deck of model/decks at the corner that the header sets."""
-    body = (DECKS / f"{name}.sp").read_text()
+    body = inline(DECKS / f"{name}.sp", defined_cells(netlist))
     return run(name, assemble(body, header, netlist, params), folder, expected)

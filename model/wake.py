@@ -82,6 +82,17 @@ def summing_ground(blocks):
     return blocks.summing_total - blocks.proportional - blocks.integrating - blocks.autozero
 
 
+def settle_share(blocks):
+    """Charge that x's settled offset takes from the feedback capacitors, over C: 1 + C_s / C"""
+    return 1 + summing_ground(blocks) / feedback(blocks)
+
+
+def follow_share(blocks):
+    """Charge that t and the island give back when S_x pulls x to vref, over C and the move of x"""
+    return (blocks.proportional * share_control(blocks)
+            + blocks.integrating * share_island(blocks)) / feedback(blocks)
+
+
 def residual_offset(blocks, drift_time):
     """x - vref after auto-zero: the gain error and S_az's charge, then the drift since S_az opened
 
@@ -102,14 +113,12 @@ def wake_step(blocks, timing=Timing()):
     x after S_x opens. The charge deck gives q from its held islands and the charge that it gives x.
     """
     capacitance = feedback(blocks)
-    follow = (blocks.proportional * share_control(blocks)
-              + blocks.integrating * share_island(blocks)) / capacitance
+    settle = settle_share(blocks)
+    follow = follow_share(blocks)
 
     terms = {}
-    settled = residual_offset(blocks, 0.0)
-    terms["offset"] = settled * (1 + summing_ground(blocks) / capacitance - follow)
-    terms["drift"] = (-blocks.drift_rate * timing.drift_before_read * (1 + summing_ground(blocks) / capacitance)
-                      + blocks.drift_rate * timing.drift_before_hold * follow)
+    terms["offset"] = residual_offset(blocks, 0.0) * (settle - follow)
+    terms["drift"] = blocks.drift_rate * (timing.drift_before_hold * follow - timing.drift_before_read * settle)
     entry = (blocks.proportional * (blocks.entry_control + share_control(blocks) * blocks.entry_summing)
              + blocks.integrating * (blocks.entry_island + share_island(blocks) * blocks.entry_summing))
     held = blocks.proportional * blocks.held_control + blocks.integrating * blocks.held_island
@@ -130,7 +139,7 @@ def relaxation(blocks, timing):
     series = blocks.proportional * blocks.integrating / feedback(blocks)
     tau = blocks.relax_resistance * series
     after = residual_offset(blocks, timing.drift_before_read)
-    carry = (feedback(blocks) + summing_ground(blocks)) * after / blocks.proportional
+    carry = feedback(blocks) * settle_share(blocks) * after / blocks.proportional
     gap = carry + blocks.entry_control - blocks.entry_island
     return gap * blocks.integrating / feedback(blocks) * math.exp(-timing.relax / tau)
 
@@ -141,11 +150,7 @@ def noise_estimate(blocks):
     The two auto-zeros are independent, so the noise enters through both offsets. An estimate,
     because ngspice's transient is noiseless and .noise sees HOLD as a static circuit.
     """
-    capacitance = feedback(blocks)
-    follow = (blocks.proportional * share_control(blocks)
-              + blocks.integrating * share_island(blocks)) / capacitance
-    gain = math.hypot(1 + summing_ground(blocks) / capacitance, follow)
-    return gain * blocks.hold_noise
+    return math.hypot(settle_share(blocks), follow_share(blocks)) * blocks.hold_noise
 
 
 def ktc(blocks):

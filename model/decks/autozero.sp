@@ -16,18 +16,12 @@ xbsr sr_on sr_on_src vdig 0 sg13g2_buf_1
 xbpump pump_on pump_on_src vdig 0 sg13g2_buf_1
 
 * op-amp, switches and the nodes around them
-xphase vdd 0 hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en lf_phases
+.include gates.spice
 xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref az az_b sx sx_b st st_b lf_autozero
 xwn n 0 cparasitic c=5f
 xwout vout 0 cparasitic c=10f
-xwaz az 0 cparasitic c=8f
-xwazb az_b 0 cparasitic c=8f
-xwsx sx 0 cparasitic c=8f
-xwsxb sx_b 0 cparasitic c=8f
-xwst st 0 cparasitic c=8f
-xwstb st_b 0 cparasitic c=8f
 vx x 0 {reference}
 vt t 0 {vhold}
 

@@ -22,23 +22,13 @@ xbpump pump_on pump_on_src vdig 0 sg13g2_buf_1
 vrsel rsel 0 0
 
 * switch network as in lf_core
-xphase vdd 0 hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en lf_phases
+.include gates.spice
 xaz vdd 0 x n vout t vref az az_b sx sx_b st st_b lf_autozero
 xfilt vdd 0 x t tp rsel sr sr_b byp byp_b lf_filter
 cosc t 0 0.5p
 xwn n 0 cparasitic c=5f
 xwout vout 0 cparasitic c=10f
 xwt t 0 cparasitic c=15f
-xwsx sx 0 cparasitic c=8f
-xwsxb sx_b 0 cparasitic c=8f
-xwaz az 0 cparasitic c=8f
-xwazb az_b 0 cparasitic c=8f
-xwst st 0 cparasitic c=8f
-xwstb st_b 0 cparasitic c=8f
-xwsr sr 0 cparasitic c=8f
-xwsrb sr_b 0 cparasitic c=8f
-xwbyp byp 0 cparasitic c=8f
-xwbypb byp_b 0 cparasitic c=8f
 
 * loop and op-amp stand-ins
 vref vref_src 0 {reference}

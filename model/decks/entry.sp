@@ -19,7 +19,7 @@ xbpump pump_on pump_on_src vdig 0 sg13g2_buf_1
 vrsel rsel 0 0
 
 * op-amp, switches and filter as in lf_core, without the pump
-xphase vdd 0 hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en lf_phases
+.include gates.spice
 xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref az az_b sx sx_b st st_b lf_autozero
@@ -30,16 +30,6 @@ xwn n 0 cparasitic c=5f
 xwout vout 0 cparasitic c=10f
 xwt t 0 cparasitic c=15f
 xwref vref 0 cparasitic c=10f
-xwsx sx 0 cparasitic c=8f
-xwsxb sx_b 0 cparasitic c=8f
-xwaz az 0 cparasitic c=8f
-xwazb az_b 0 cparasitic c=8f
-xwst st 0 cparasitic c=8f
-xwstb st_b 0 cparasitic c=8f
-xwsr sr 0 cparasitic c=8f
-xwsrb sr_b 0 cparasitic c=8f
-xwbyp byp 0 cparasitic c=8f
-xwbypb byp_b 0 cparasitic c=8f
 
 .ic v(t)={vhold} v(tp)={vhold} v(xfilt.ci)={vhold} v(xfilt.rmid)={vhold} v(xfilt.bmid)={vhold} v(x)={reference} v(n)={reference} v(vout)={vhold}
 .tran 2n 5u 0 20n

@@ -42,7 +42,7 @@ The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-1
 | increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 2.6% (isel 0), 5.5% (isel 1) | 5.5%, typical, isel 1 | extracted core | missed, pending |
 | supply_current | supply current while tracking | at most 200 uA | 46.8 uA | (typical only) | extracted core | met |
 | input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.0 nV/rtHz | 47.2 nV/rtHz, fast | extracted core | missed, gates nothing |
-| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.005 to -0.021 mV | (typical only) | model against extracted core | met |
+| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.005 to -0.022 mV | (typical only) | model against extracted core | met |
 | sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | 0, 0 | (no corner) | RTL | met |
 | sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.276 ns slow, 0.116 ns fast (hold) | routed layout | met |
 
@@ -72,7 +72,7 @@ model/wake.py gives the wake step as the sum of its causes, from block simulatio
 |---|---|---|---|
 | typ_1p20V_25C | -0.001, 0.071, 0.163 mV | 0.004, 0.081, 0.185 mV | 0.52 mV |
 | slow_1p08V_m40C | 0.017, 0.047, 0.095 mV | 0.019, 0.076, 0.147 mV | 0.44 mV |
-| fast_1p32V_85C | 0.080, 0.156, 0.252 mV | 0.076, 0.148, 0.239 mV | 0.60 mV |
+| fast_1p32V_85C | 0.079, 0.156, 0.252 mV | 0.076, 0.148, 0.239 mV | 0.60 mV |
 
 The transistor figures are nominal, without mismatch, from the same `make budget` run. The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
 
@@ -105,7 +105,7 @@ make flow     # the sequencer through the kit's stock OpenROAD flow, outputs und
 make plots    # the datasheet's curves from a sign-off run's values and model record
 ```
 
-`make` prints the sizes that the cells carry, then the wake figures of one run at the typical corner with 0.6 V held. `make test` ends with the sign-off verdict of `signoff/azlf.toml`.
+`make` prints the sizes that the cells carry, then the wake figures of one run at the typical corner with 0.6 V held. `make test` ends with the sign-off verdicts of `signoff/azlf.toml` and `signoff/opamp_core.toml`.
 
 ## Layout
 
@@ -184,6 +184,6 @@ S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S
 | model/ | the Python model of the wake step and of the sampled multiplier loop, its block decks and its bench |
 | flow/ | the OpenROAD flow script of the sequencer, its constraints and report readers |
 | tests/ | own tests, their inputs and the planted faults |
-| doc/ | the design review, the crossing runs, the layout picture and the notes on design failures |
+| doc/ | the datasheet and its figures with their script, the error budget, the design review, the crossing runs, the layout picture and the notes on design failures |
 
 The design notes in doc/notes/ describe each design failure met so far, with its cause and fix.
