@@ -82,7 +82,8 @@ Ports
    * - ready
      - output
      - CMOS
-     - high in TRACK while sleep is low, the same signal as the pump enable
+     - high in TRACK, the same signal as the pump enable; falls at once with sleep and rises only on a
+       rising edge of clk_ref
 
 Operating conditions
 --------------------
@@ -154,8 +155,9 @@ When you release sleep, the sequencer enters WAKE. S_az opens, then S_x, and S_t
 closes through C_p alone while the output slews to the held level. On the falling clock edge half a cycle
 later S_r joins C_I again, together with S_b, which bypasses R_z with 150 kOhm. One cycle after wake the
 sequencer returns to TRACK, raises ready and enables the pump after S_b has opened. Sleep also gates the
-pump enable and ready directly, so no pulse reaches the filter once sleep is high, even with a stopped
-reference, and ready never rises while the pump is off.
+pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped
+reference. Both return on the second rising edge of clk_ref after sleep falls, so ready never rises while
+the pump is off or between reference edges.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +292,8 @@ Results
 
 Every figure in this table comes from the sign-off run of 2026-12-21 at 02:46 UTC (``signoff run
 signoff/azlf.toml``), except model_agreement, which comes from ``make budget`` on the same circuits after
-the model's last change. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and
+the model's last change, and the sequencer's rows, which come from ``signoff sim`` of the benches
+sequencer and flow after the sequencer's last change. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and
 fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). Rows with mismatch use ten fixed-seed samples and are
 judged at the mean plus and minus three sigma. The source says whether a figure rests on the extracted
 op-amp core or on the schematic alone. Rows marked stretch gate nothing. The rows from phases_gap on
@@ -411,7 +414,7 @@ are the project's own, and the others are those of the specification.
    * - sequencer_routing, sequencer_slack_slow, sequencer_slack_fast
      - the sequencer through the kit's OpenROAD flow, 5% derate
      - no violation, no negative slack
-     - 0 violations, 0.276 ns slow, 0.116 ns fast
+     - 0 violations, 0.294 ns slow, 0.124 ns fast
      - routed layout
      - met
    * - phases_gap

@@ -4,7 +4,8 @@ Design review
 The plan of the loop filter was reviewed before any circuit was drawn, by reading the specification and the
 plan and working concrete cases through them by hand. A second reading of the plan added five cases (C1 to
 C5) after the first circuits existed, a review of the first cut added four (W1 to W4), and a reading of the
-changed wake sequence against the specification and the plan added three (D1 to D3). Each finding below is a failing case that the plan had, with the fix
+changed wake sequence against the specification and the plan added three (D1 to D3), and a reading of
+the changed sequencer outputs added two (E1 and E2). Each finding below is a failing case that the plan had, with the fix
 that the design carries and the run that covers it in this project. "CI" means that ``signoff run
 signoff/azlf.toml`` runs it at every landing.
 
@@ -92,8 +93,8 @@ signoff/azlf.toml`` runs it at every landing.
      - The wake bench runs 96 us: reset into HOLD, WAKE, TRACK, PUMP_OFF, 50 us of HOLD and WAKE. The
        planted circuit faults aim at pump_mismatch, a DC bench, and at function_typical, one wake run at
        the typical corner.
-     - One wake run takes 41 to 49 s of one core. The spec group of the last ``signoff run`` took 1,701 s
-       on 5 cores while other runs shared the machine.
+     - One wake run takes 41 to 49 s of one core. The spec group of the last ``signoff run`` took 1,383 s
+       on 6 cores while other runs shared the machine, with the model bench's three wake runs in it.
    * - R10
      - minor
      - R_z of 1.3 MOhm in 0.5 um rppd is 2.5 mm of line.
@@ -202,3 +203,22 @@ signoff/azlf.toml`` runs it at every landing.
      - The drift margin at the fast corner was thin: 2.5 mV/ms with C_az at 5 pF allowed 118 us of TRACK.
      - C_az of 8 pF and S_az of 1.2 um give 1.6 mV/ms and 190 us.
      - drift_rate (CI).
+   * - E1
+     - serious
+     - With ready equal to pump_q gated by raw sleep, a sleep pulse inside a TRACK cycle, too short for
+       the synchroniser, raised ready between reference edges. The phase detector then left reset out of
+       step with clk_ref, and its first comparison gave an UP pulse of 3.0 us (12 pC, about 0.37 V on
+       32 pF) for sleep high from 2 to 3 us after an edge.
+     - Raw sleep sets a two-flop kill pair that clears on the second rising edge with sleep low. ready and
+       pump_en fall at once with sleep and rise only on a rising clock edge (see the design note on ready
+       and sleep).
+     - sequencer_bench (CI): every rise of ready and pump_en must come on a rising clock edge, at least a
+       cycle after the previous edge. Both earlier versions of the RTL fail it.
+   * - E2
+     - moderate
+     - A sleep pulse that ended 300 ns before the edge into PUMP_OFF left ready and the pump on for 300 ns,
+       less than the pump's start of 0.5 us, and a 50 ps runt of ready when sleep rose just after the edge
+       into TRACK.
+     - The kill pair of E1 removes the short high level. A fall with sleep just after a rise remains,
+       because sleep must cut the pump at once, and it is now always in step with the reference.
+     - sequencer_bench (CI) exempts only falls with sleep from the one-cycle minimum.

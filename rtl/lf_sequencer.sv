@@ -24,6 +24,9 @@ module lf_sequencer (
     logic       sleep_meta;
     logic       sleep_sync;
     logic       pump_q;
+    logic       kill_meta;
+    logic       kill;
+    wire        kill_set_n = rst_n & ~sleep;
 
     // Synchronise sleep
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -88,12 +91,24 @@ module lf_sequencer (
             sr_on <= (phase != HOLD);
     end
 
-    // Gate the pump and ready with raw sleep
-    // Sleep cuts the pump directly because a stopped reference would leave
-    // the phase register in TRACK. ready is the same signal, so that the
-    // phase detector leaves reset exactly when the pump is enabled, also
-    // when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
-    assign pump_en = pump_q & ~sleep;
+    // Cut the pump and ready with raw sleep
+    // Sleep sets kill at once, because a stopped reference would leave the
+    // phase register in TRACK, and kill clears on the second rising edge
+    // after sleep falls, so ready and the pump return only in step with
+    // clk_ref. ready is the pump enable itself, so that the phase detector
+    // leaves reset exactly when the pump is enabled, also when sleep arrives
+    // too late in HOLD or WAKE to stop the next TRACK.
+    always_ff @(posedge clk_ref or negedge kill_set_n) begin
+        if (!kill_set_n) begin
+            kill_meta <= 1'b1;
+            kill      <= 1'b1;
+        end else begin
+            kill_meta <= 1'b0;
+            kill      <= kill_meta;
+        end
+    end
+
+    assign pump_en = pump_q & ~kill;
     assign ready   = pump_en;
 
 endmodule

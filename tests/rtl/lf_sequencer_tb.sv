@@ -134,8 +134,19 @@ module lf_sequencer_tb;
         model_sr_on = rst_n && model_phase != HOLD;
 
     wire model_hold_n  = model_phase != HOLD;
-    wire model_ready   = model_phase == TRACK && !sleep;
-    wire model_pump_en = model_phase == TRACK && !sleep;
+    // Kill model
+    // Sleep cuts the pump and ready at once, and they return on the second
+    // rising edge with sleep low.
+    logic [1:0] model_kill;
+
+    always @(posedge clk_ref or negedge rst_n or posedge sleep)
+        if (!rst_n || sleep)
+            model_kill = 2'b11;
+        else
+            model_kill = {model_kill[0], 1'b0};
+
+    wire model_ready   = model_phase == TRACK && !model_kill[1] && !sleep;
+    wire model_pump_en = model_ready;
 
     // Compare with the model after every stimulus
     realtime checked_at = -1.0e9;
@@ -203,13 +214,11 @@ module lf_sequencer_tb;
     // Trace every output edge to its cause
     // Every output holds each level for at least one cycle. hold_n, ready and
     // pump_en change only on a rising clock edge and sr_on only on a falling
-    // one, and reset clears them all at once. The exceptions are pump_en and
-    // ready, which follow raw sleep at any time, because sleep gates the pump
-    // directly and ready releases the phase detector with the pump. Their
-    // edges with sleep, and the clock edge right after one, are exempt from
-    // the one-cycle minimum.
+    // one, and reset clears them all at once. The one exception is a fall of
+    // pump_en or ready with raw sleep, which cuts the pump at any time. Such a
+    // fall may end a high level early, but every rise comes on a rising edge
+    // and at least a cycle after the previous edge.
     realtime changed_at [4] = '{-1.0e9, -1.0e9, -1.0e9, -1.0e9};
-    logic    raw_edge [4] = '{1'b0, 1'b0, 1'b0, 1'b0};
 
     task automatic output_edge(input int index, input string name, input logic level);
         realtime now;
@@ -219,13 +228,13 @@ module lf_sequencer_tb;
             return;
         now = $realtime;
         from_reset = now == reset_time;
-        from_sleep = (index == PUMP_EN || index == READY) && now == sleep_time;
+        from_sleep = (index == PUMP_EN || index == READY) && now == sleep_time && level === 1'b0;
         from_clock = index == SR_ON ? now == fall_time : now == rise_time;
 
         if (!from_reset && !from_sleep && !from_clock) begin
             edge_errors++;
             note($sformatf("%s changed to %b with no clock edge", name, level));
-        end else if (!from_reset && !from_sleep && !raw_edge[index] && now - changed_at[index] < PERIOD) begin
+        end else if (!from_reset && !from_sleep && now - changed_at[index] < PERIOD) begin
             edge_errors++;
             note($sformatf("%s changed to %b %0.1f ns after its last edge", name, level, now - changed_at[index]));
         end
@@ -234,7 +243,6 @@ module lf_sequencer_tb;
         if (index == PUMP_EN && level === 1'b1)
             pump_rise = now;
         changed_at[index] = now;
-        raw_edge[index] = from_sleep;
     endtask
 
     always @(ready)   output_edge(READY, "ready", ready);

@@ -23,7 +23,7 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (02:46 UTC, on the circuits, benches and RTL of the commit that added the model), except model_agreement, which comes from `make budget` on the same tree after the model's last change. The run covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (02:46 UTC, on the circuits, benches and RTL of the commit that added the model), except model_agreement, which comes from `make budget` on the same tree after the model's last change, and the sequencer's rows, which come from `signoff sim signoff/azlf.toml sequencer` and `flow` after the sequencer's last change (the kill pair of the design note on ready and sleep). The run covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-1
 | input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.0 nV/rtHz | 47.2 nV/rtHz, fast | extracted core | missed, gates nothing |
 | model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.005 to -0.022 mV | (typical only) | model against extracted core | met |
 | sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | 0, 0 | (no corner) | RTL | met |
-| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.276 ns slow, 0.116 ns fast (hold) | routed layout | met |
+| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.294 ns slow, 0.124 ns fast (hold) | routed layout | met |
 
 `signoff run signoff/opamp_core.toml` judges the drawn core alone. In the CI run of commit 6828eda it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must.
 
@@ -131,7 +131,7 @@ The block measures 89.2 by 42.0 um (3,746 um2), and the 2.5 pF Miller capacitor 
 | rst_n | input | CMOS | asynchronous reset into HOLD, on a falling edge |
 | sleep | input | CMOS | hold request, synchronised in the sequencer |
 | vctrl | output | 0.4 to 0.8 V | control voltage, for a 0.5 pF load |
-| ready | output | CMOS | high in TRACK while sleep is low, the same signal as the pump enable |
+| ready | output | CMOS | high in TRACK, the same signal as the pump enable; falls at once with sleep and rises only on a rising edge of clk_ref |
 
 ## Operation
 
@@ -144,7 +144,7 @@ In TRACK the op-amp, with C_az in series with its inverting input, integrates th
 | HOLD | 11 | off | off | off | off | on | on | 0 |
 | WAKE | 10 | off | off, on after half a cycle | as S_r | on | off | off | 0 |
 
-Sleep also gates the pump enable and ready directly, so no pulse reaches the filter once sleep is high, even with a stopped reference. ready is the pump enable itself, so the phase detector leaves reset exactly when the pump is enabled, also when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
+Sleep also cuts the pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped reference. They return on the second rising edge of clk_ref after sleep falls, never between edges. ready is the pump enable itself, so the phase detector leaves reset exactly when the pump is enabled and in step with the reference, also when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
 
 ## Using the filter
 

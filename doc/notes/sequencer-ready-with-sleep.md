@@ -12,4 +12,12 @@ Raw sleep gated pump_en, so that the pump stops without a clock edge, but ready 
 
 ready is now pump_en itself: the TRACK register gated by raw sleep. The phase detector leaves reset exactly when the pump is enabled and returns to it with sleep, without a clock edge. Registering raw sleep into the output flops instead was rejected, because an asynchronous input would then reach two output registers without a synchroniser.
 
-ready therefore shares pump_en's exception from the one-cycle minimum: it follows sleep pulses shorter than a cycle. The testbench's phase model and its edge rule say so. After the fix the testbench counts 0 failures and 0 unknown output bits over 5,245 reference cycles.
+## Second failure
+
+A reading of that fix against the plan found that raw sleep now raised ready as well as cutting it. A sleep pulse inside a TRACK cycle, too short for the synchroniser, dropped ready and raised it again between reference edges, so the phase detector and divider left reset out of step with clk_ref. With sleep high from 2 to 3 us after a reference edge, the detector's first comparison gave an UP pulse of 3.0 us, 12 pC or about 0.37 V on 32 pF. A sleep pulse that ended 300 ns before an edge left ready high for 300 ns, shorter than the pump's start.
+
+## Fix of the second failure
+
+Raw sleep now sets a two-flop kill pair asynchronously, and the pair clears on the second rising edge of clk_ref with sleep low, as a reset synchroniser does. ready and pump_en are the TRACK register gated by kill. They fall at once with sleep and rise only on a rising clock edge, at least a cycle after sleep falls.
+
+The testbench's model has the kill pair, and its edge rule now exempts only a fall of ready or pump_en with sleep. Every rise must come on a rising clock edge and at least a cycle after the previous edge. Both earlier versions of the RTL fail it (2,484 and 3,769 failures), and the present one counts 0 failures and 0 unknown output bits over 5,245 reference cycles.
