@@ -102,10 +102,11 @@ xdn_leg_nand_p2 dn_leg_b enable_leg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p a
 
 * gate charge compensation
 * A source turning on draws its channel charge from its gate line and would start each pulse short. The switch gate edge returns that charge through these capacitors.
+* The PMOS value sits between the first DN pulse after a long idle and the later pulses of a train, because the source mid nodes keep charge from one pulse to the next.
 xsink_unit_compensate up_unit sink_gate_unit cap_cmim w=1.53u l=1.53u ; 3.5 fF, 1.75 fF a finger, set with the pump_charge testbench
 xsink_leg_compensate up_leg sink_gate_leg cap_cmim w=2.65u l=2.65u ; 10.5 fF, 1.75 fF a finger
-xsource_unit_compensate dn_unit_b source_gate_unit cap_cmim w=2.58u l=2.58u ; 10 fF, 5 fF a finger, set with the pump_charge testbench
-xsource_leg_compensate dn_leg_b source_gate_leg cap_cmim w=4.47u l=4.47u ; 30 fF, 5 fF a finger
+xsource_unit_compensate dn_unit_b source_gate_unit cap_cmim w=2.45u l=2.45u ; 9 fF, 4.5 fF a finger, set with the pump_charge and increment testbenches
+xsource_leg_compensate dn_leg_b source_gate_leg cap_cmim w=4.24u l=4.24u ; 27 fF, 4.5 fF a finger
 
 * gate decoupling
 * MIM rather than MOS capacitors, because a MOS capacitor leaks 0.5 to 6 nA of gate current when fast and hot, which loads the mirror that holds the line.

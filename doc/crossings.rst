@@ -85,4 +85,10 @@ miss in the pending list.
 Results
 -------
 
+The table below was generated before the PMOS compensation of lf_pump was lowered from 5 to 4.5 fF a
+finger. After that change, the increment testbench alone was run again at two crossings with isel = 1
+(``signoff sim`` on a copy of the cells): increment_down reads 4.9% at sf, 1.20 V, 25 C, now met, and
+6.5% at ff, 1.32 V, 85 C with wcs passives, still missed, while increment_up reads 4.9% there. The other
+crossings and testbenches were not run again, because the change moves only the charge of DN pulses.
+
 .. include:: crossings_table.rst

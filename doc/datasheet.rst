@@ -227,7 +227,7 @@ the reference, so you must not use it.
 
 The model bench computes the phase margin and the gain margin of the sampled loop for each pairing, with
 R_z, C_I and C_p measured at res and cap wcs, typ and bcs on typical transistors, for a multiplier of
-N = 100 and an oscillator gain of 2 MHz/V (``make budget``, the model bench at typ_1p20V_25C). The loop
+N = 100 and an oscillator gain of 2 MHz/V (the model bench of the sign-off run below). The loop
 figure below shows the open loop of each pairing with the nominal filter.
 
 .. list-table::
@@ -290,10 +290,8 @@ The drift rates come from the drift testbench in the sign-off run of 2026-12-21
 Results
 -------
 
-Every figure in this table comes from the sign-off run of 2026-12-21 at 02:46 UTC (``signoff run
-signoff/azlf.toml``), except model_agreement, which comes from ``make budget`` on the same circuits after
-the model's last change, and the sequencer's rows, which come from ``signoff sim`` of the benches
-sequencer and flow after the sequencer's last change. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and
+Every figure in this table comes from the sign-off run of 2026-12-21 at 04:35 UTC (``signoff run
+signoff/azlf.toml``), after the last change of every circuit. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and
 fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). Rows with mismatch use ten fixed-seed samples and are
 judged at the mean plus and minus three sigma. The source says whether a figure rests on the extracted
 op-amp core or on the schematic alone. Rows marked stretch gate nothing. The rows from phases_gap on
@@ -384,9 +382,9 @@ are the project's own, and the others are those of the specification.
    * - increment_down
      - fall per eight DN pulses against 8 I t / C
      - within 5%
-     - 5.5%, typical, isel 1
+     - 4.0%, typical, isel 1
      - extracted core
-     - missed
+     - met
    * - supply_current
      - supply current while tracking, typical corner
      - at most 200 uA
@@ -402,7 +400,7 @@ are the project's own, and the others are those of the specification.
    * - model_agreement
      - model minus transistors on the wake step at 0.4, 0.6 and 0.8 V, typical corner
      - within 0.5 mV
-     - -0.022 mV, 0.8 V (``make budget``)
+     - -0.021 mV, 0.8 V
      - model against extracted core
      - met
    * - sequencer_bench, sequencer_reset
@@ -468,15 +466,16 @@ are the project's own, and the others are those of the specification.
    * - pump_charge_up, pump_charge_down
      - charge of one 0.4 pC pulse into a held output
      - within 5%
-     - 2.5%, fast (UP), -2.5%, typical (DN)
+     - 2.5%, fast (UP), -4.0%, typical, isel 1 (DN)
      - schematic
      - met
 
-Three rows are missed in this run. The row increment_down misses with isel = 1, at 5.5% at the typical
-corner and 4.2% at the fast corner, while every figure with isel = 0 and every UP figure meets its limit.
-The row pump_mismatch_3sigma reaches 8.6 to 16.0% at 3 sigma, depending on corner, current and output
-level, because of the 1:1 NMOS mirrors of the pump. The row input_noise is a stretch row and gates
-nothing.
+Two rows are missed in this run. The row pump_mismatch_3sigma reaches 8.6 to 16.0% at 3 sigma,
+depending on corner, current and output level, because of the 1:1 NMOS mirrors of the pump. The row
+input_noise is a stretch row and gates nothing. The row increment_down is met with about 1% of margin
+(4.0% at typical with isel = 1), and pump_charge_down likewise (-4.0%). At the crossing of fast
+transistors, 1.32 V and 85 C with wcs capacitors, outside this run, increment_down reads 6.5% with
+isel = 1.
 
 Noise
 -----

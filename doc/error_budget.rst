@@ -6,7 +6,9 @@ model in model/wake.py splits it into the terms below, each from block simulatio
 at the same corner on the same netlists as the sign-off: the extracted op-amp core and the schematics of the
 other cells. The transistor figure beside each row is the whole circuit with its sequencer (the wake
 testbench, nominal, no mismatch), run by the same command. Both come from ``make budget``, which runs
-``signoff sim signoff/azlf.toml model`` at each corner.
+``signoff sim signoff/azlf.toml model`` at each corner. The table below was made before the pump's PMOS
+compensation was lowered from 5 to 4.5 fF a finger. The pump is off through HOLD and WAKE, and the
+sign-off run after the change gives the same typical figures.
 
 How the terms arise
 -------------------

@@ -23,7 +23,7 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (02:46 UTC, on the circuits, benches and RTL of the commit that added the model), except model_agreement, which comes from `make budget` on the same tree after the model's last change, and the sequencer's rows, which come from `signoff sim signoff/azlf.toml sequencer` and `flow` after the sequencer's last change (the kill pair of the design note on ready and sleep). The run covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (04:35 UTC, on the circuits, benches, RTL and model of the commit that lowered the pump's PMOS compensation). The run covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-1
 | autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 67.3 deg | 61.3 deg, fast | extracted core | met |
 | pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.03 to 0.16% | 0.44%, fast | schematic | met |
 | increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 2.7% (isel 0), 1.1% (isel 1) | 3.9%, fast, isel 0 | extracted core | met |
-| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 2.6% (isel 0), 5.5% (isel 1) | 5.5%, typical, isel 1 | extracted core | missed, pending |
+| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 2.1% (isel 0), 4.0% (isel 1) | 4.0%, typical, isel 1 | extracted core | met |
 | supply_current | supply current while tracking | at most 200 uA | 46.8 uA | (typical only) | extracted core | met |
 | input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.0 nV/rtHz | 47.2 nV/rtHz, fast | extracted core | missed, gates nothing |
 | model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.005 to -0.022 mV | (typical only) | model against extracted core | met |
@@ -60,9 +60,9 @@ The project adds rows of its own for the budgets of the architecture, from the s
 | pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -12.9 to 13.4% | 16.0%, slow, isel 0 | schematic | missed, pending |
 | pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | under 1 pA | 100 pA, fast | schematic | met |
 | pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | about 1 pA | 102 pA, fast | schematic | met |
-| pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -2.5% | 2.5% fast (UP); -2.5% typical (DN) | schematic | met |
+| pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -4.0% | 2.5% fast (UP); -4.0% typical, isel 1 (DN) | schematic | met |
 
-One wake run takes 41 to 49 s of one core (`signoff sim` of the wake bench at each corner). The spec group of this sign-off run took 1,383 s on 6 cores while `make budget` shared the machine, and its three planted faults are each caught: a pump leg one unit short, C_az drawn 7.3 um square instead of 73 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Every row that is missed stands in signoff/pending, which CI prints.
+One wake run takes 41 to 49 s of one core (`signoff sim` of the wake bench at each corner). The spec group of this sign-off run took 1,007 s on 8 cores, and its three planted faults are each caught: a pump leg one unit short, C_az drawn 7.3 um square instead of 73 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Every row that is missed stands in signoff/pending, which CI prints.
 
 ## Model
 
@@ -74,7 +74,7 @@ model/wake.py gives the wake step as the sum of its causes, from block simulatio
 | slow_1p08V_m40C | 0.017, 0.047, 0.095 mV | 0.019, 0.076, 0.147 mV | 0.44 mV |
 | fast_1p32V_85C | 0.079, 0.156, 0.252 mV | 0.076, 0.148, 0.239 mV | 0.60 mV |
 
-The transistor figures are nominal, without mismatch, from the same `make budget` run. The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
+Both columns come from one `make budget` run, made before the pump's PMOS compensation was lowered. That change moves neither, and the sign-off run above gives the same typical figures to 0.1 uV. The transistor figures are nominal, without mismatch. The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
 
 model/loop_margin.py gives the phase and gain margins of the sampled multiplier loop for the four pairings of isel and rsel, with R_z, C_I and C_p measured at res and cap wcs, typ and bcs. The datasheet (doc/datasheet.rst) tabulates them, with the main curves that doc/plots.py draws from a sign-off run.
 

@@ -15,6 +15,6 @@ Attempt 1 lost the start of every pulse, because each current source rebuilt its
 
 Attempt 4 also brought the slow corner in, at +1.9% / +1.4% with isel = 0 and +0.4% / +2.9% with isel = 1, and the fast corner with isel = 0 reads +4.2% / +4.5%.
 
-## What is still wrong
+## Fifth attempt
 
-The DN figure with isel = 1 reads 5.7% high at typical and 5.8% at the fast corner, against 5%, so the row increment_down stays open with that figure. A single 25 ns DN pulse into a held output (pump_charge testbench) delivers 2.2% too little at typical, so the excess comes from the filter around the pump, not from the pump alone. The difference is not explained yet. Suspects are the swing of x during the pulse (0.40 to 0.49 V), which the held-output testbench does not have, and the state that one pulse leaves for the next.
+The excess came from the pump's memory between the pulses of a train, and from a testbench C about 1% high (see Increment: why the DN figure reads high with isel = 1). The PMOS compensation had been set on a first pulse, so the later pulses of a train carried too much charge. Lowering it from 5 to 4.5 fF a finger brings increment_down to 3.98% at typical, 1.57% slow and 2.73% fast with isel = 1, while pump_charge_down reads -4.00% at worst, within its 5%. The row is met with about 1% of margin. At the crossing ff, 1.32 V, 85 C with wcs capacitors it still reads 6.5%.

@@ -16,12 +16,12 @@ Two effects push the other way once the gate lines are held. After turn-off the 
 
 | Change | Devices | Effect |
 |---|---|---|
-| Compensation capacitors from each switch gate to its source gate, 1.75 fF (NMOS) and 5 fF (PMOS) a finger | xsink_*_compensate, xsource_*_compensate | the switch gate edge supplies the channel charge |
+| Compensation capacitors from each switch gate to its source gate, 1.75 fF (NMOS) and 4.5 fF (PMOS) a finger | xsink_*_compensate, xsource_*_compensate | the switch gate edge supplies the channel charge |
 | cap_cmim of 1.5 pF on every sink gate node and 1.35 pF on every source gate node, to its own rail | xsink_*_decouple, xsource_*_decouple | what the compensation leaves moves the gate by a few mV |
 | cap_cmim of 2.25 pF on pcas and 0.13 pF on ncas, inside the pump | xpcas_decouple, xncas_decouple | no Vds squeeze during DN, and the small ncas dip offsets part of the sink tail charge |
 | Each PMOS tail held at its own gate between DN pulses, through an NMOS pair that opens when the leg is disabled | xsource_*_rest, xsource_*_rest_enable | the tail and channel charge of a finished pulse goes to the gate line, and every pulse starts from the same tail voltage |
 
-The decoupling capacitors were first MOS capacitors, which must sit at the Vgs of the source they hold. A first try with NMOS capacitors under the PMOS gate lines had 0.7 V across the oxide and leaked 11 nA each at 85 C on the fast corner, which moved the DC mismatch to -2.8%. The PMOS compensation was set with the pump_charge testbench at typical. The NMOS value was first 2 fF and was lowered to 1.75 fF over the three corners once the sink switches became stacked pairs. They are now cap_cmim of the capacitance that the MOS capacitors really had (see the design note "Charge pump: MIM decoupling of the bias lines").
+The decoupling capacitors were first MOS capacitors, which must sit at the Vgs of the source they hold. A first try with NMOS capacitors under the PMOS gate lines had 0.7 V across the oxide and leaked 11 nA each at 85 C on the fast corner, which moved the DC mismatch to -2.8%. The PMOS compensation was first set to 5 fF with the pump_charge testbench at typical, which measures a first pulse, and was lowered to 4.5 fF between the first pulse and the later pulses of a train (see Increment: why the DN figure reads high with isel = 1). The NMOS value was first 2 fF and was lowered to 1.75 fF over the three corners once the sink switches became stacked pairs. They are now cap_cmim of the capacitance that the MOS capacitors really had (see the design note "Charge pump: MIM decoupling of the bias lines").
 
 ## Figures after the fix
 

@@ -30,9 +30,9 @@ The PMOS compensation of 5 fF a finger had been set against about 1.38 pF on eac
 
 ## Fix
 
-The MIM capacitors take the values that the MOS capacitors really had: 1.5 pF on the sink gate lines, 2.25 pF on pcas and 0.13 pF on ncas. The source gate lines get 1.35 pF, which gives the same DN charge at typical with isel = 1 as before (-2.46% against -2.44%). The compensation capacitors are unchanged.
+The MIM capacitors take the values that the MOS capacitors really had: 1.5 pF on the sink gate lines, 2.25 pF on pcas and 0.13 pF on ncas. The source gate lines get 1.35 pF, which gives the same DN charge at typical with isel = 1 as before (-2.46% against -2.44%). The compensation capacitors were unchanged by this step. The PMOS one was lowered later, from 5 to 4.5 fF a finger, for the pulses of a train.
 
-The 1 pF version brought the DN figure of the increment testbench with isel = 1 within 5% (4.2% at typical). It did so only because each DN pulse was short by 4%, so it was not kept, and the open question of Increment: charge of a pulse train into the loop (What is still wrong) remains.
+The 1 pF version brought the DN figure of the increment testbench with isel = 1 within 5% (4.2% at typical). It did so only because each DN pulse was short by 4%, so it was not kept, and the open question of Increment: charge of a pulse train into the loop remained until its fifth attempt.
 
 ## Figures
 
