@@ -291,7 +291,8 @@ Results
 -------
 
 Every figure in this table comes from the sign-off run of 2026-12-21 at 04:35 UTC (``signoff run
-signoff/azlf.toml``), after the last change of every circuit. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and
+signoff/azlf.toml``), after the last change of every circuit, except the sequencer's rows, which come
+from ``signoff sim`` of the benches sequencer and flow after the sequencer's last change. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and
 fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). Rows with mismatch use ten fixed-seed samples and are
 judged at the mean plus and minus three sigma. The source says whether a figure rests on the extracted
 op-amp core or on the schematic alone. Rows marked stretch gate nothing. The rows from phases_gap on
@@ -412,7 +413,7 @@ are the project's own, and the others are those of the specification.
    * - sequencer_routing, sequencer_slack_slow, sequencer_slack_fast
      - the sequencer through the kit's OpenROAD flow, 5% derate
      - no violation, no negative slack
-     - 0 violations, 0.294 ns slow, 0.124 ns fast
+     - 0 violations, 0.293 ns slow, 0.124 ns fast
      - routed layout
      - met
    * - phases_gap

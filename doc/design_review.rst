@@ -210,9 +210,9 @@ signoff/azlf.toml`` runs it at every landing.
        the synchroniser, raised ready between reference edges. The phase detector then left reset out of
        step with clk_ref, and its first comparison gave an UP pulse of 3.0 us (12 pC, about 0.37 V on
        32 pF) for sleep high from 2 to 3 us after an edge.
-     - Raw sleep sets a two-flop kill pair that clears on the second rising edge with sleep low. ready and
-       pump_en fall at once with sleep and rise only on a rising clock edge (see the design note on ready
-       and sleep).
+     - Raw sleep clears the TRACK register, which drives both ready and pump_en, and sets a kill register
+       that holds it low until the second rising edge with sleep low. Both fall at once with sleep and rise
+       only on a rising clock edge (see the design note on ready and sleep).
      - sequencer_bench (CI): every rise of ready and pump_en must come on a rising clock edge, at least a
        cycle after the previous edge. Both earlier versions of the RTL fail it.
    * - E2
@@ -220,6 +220,6 @@ signoff/azlf.toml`` runs it at every landing.
      - A sleep pulse that ended 300 ns before the edge into PUMP_OFF left ready and the pump on for 300 ns,
        less than the pump's start of 0.5 us, and a 50 ps runt of ready when sleep rose just after the edge
        into TRACK.
-     - The kill pair of E1 removes the short high level. A fall with sleep just after a rise remains,
+     - The kill register of E1 removes the short high level. A fall with sleep just after a rise remains,
        because sleep must cut the pump at once, and it is now always in step with the reference.
      - sequencer_bench (CI) exempts only falls with sleep from the one-cycle minimum.

@@ -24,7 +24,6 @@ module lf_sequencer (
     logic       sleep_meta;
     logic       sleep_sync;
     logic       pump_q;
-    logic       kill_meta;
     logic       kill;
     wire        kill_set_n = rst_n & ~sleep;
 
@@ -74,12 +73,10 @@ module lf_sequencer (
             phase      <= HOLD;
             hold_count <= 2'b10;
             hold_n     <= 1'b0;
-            pump_q     <= 1'b0;
         end else begin
             phase      <= phase_next;
             hold_count <= (phase_next == HOLD) ? hold_count_next : 2'b00;
             hold_n     <= (phase_next != HOLD);
-            pump_q     <= (phase_next == TRACK);
         end
     end
 
@@ -92,23 +89,25 @@ module lf_sequencer (
     end
 
     // Cut the pump and ready with raw sleep
-    // Sleep sets kill at once, because a stopped reference would leave the
-    // phase register in TRACK, and kill clears on the second rising edge
-    // after sleep falls, so ready and the pump return only in step with
-    // clk_ref. ready is the pump enable itself, so that the phase detector
-    // leaves reset exactly when the pump is enabled, also when sleep arrives
-    // too late in HOLD or WAKE to stop the next TRACK.
+    // Sleep clears pump_q and sets kill at once, because a stopped reference
+    // would leave the phase register in TRACK. kill clears on the first
+    // rising edge with sleep low and pump_q can rise on the next, so the pump
+    // returns only in step with clk_ref. ready is pump_q itself, so that the
+    // phase detector leaves reset exactly when the pump is enabled, also when
+    // sleep arrives too late in HOLD or WAKE to stop the next TRACK. Both come
+    // from one register, because an AND of two registers that switch at one
+    // edge can glitch.
     always_ff @(posedge clk_ref or negedge kill_set_n) begin
         if (!kill_set_n) begin
-            kill_meta <= 1'b1;
-            kill      <= 1'b1;
+            kill   <= 1'b1;
+            pump_q <= 1'b0;
         end else begin
-            kill_meta <= 1'b0;
-            kill      <= kill_meta;
+            kill   <= 1'b0;
+            pump_q <= (phase_next == TRACK) && !kill;
         end
     end
 
-    assign pump_en = pump_q & ~kill;
-    assign ready   = pump_en;
+    assign pump_en = pump_q;
+    assign ready   = pump_q;
 
 endmodule

@@ -23,7 +23,7 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (04:35 UTC, on the circuits, benches, RTL and model of the commit that lowered the pump's PMOS compensation). The run covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (04:35 UTC, on the circuits, benches and model of the commit that lowered the pump's PMOS compensation). The sequencer's rows come from `signoff sim signoff/azlf.toml sequencer` and `flow` after the sequencer's last change, which gave ready and the pump enable one register; the wake step of that RTL at typical, 0.6 V, is unchanged at 0.0811 mV. The run covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-1
 | input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.0 nV/rtHz | 47.2 nV/rtHz, fast | extracted core | missed, gates nothing |
 | model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.005 to -0.022 mV | (typical only) | model against extracted core | met |
 | sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | 0, 0 | (no corner) | RTL | met |
-| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.294 ns slow, 0.124 ns fast (hold) | routed layout | met |
+| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.293 ns slow, 0.124 ns fast (hold) | routed layout | met |
 
 `signoff run signoff/opamp_core.toml` judges the drawn core alone. In the CI run of commit 6828eda it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must.
 

@@ -18,6 +18,6 @@ A reading of that fix against the plan found that raw sleep now raised ready as 
 
 ## Fix of the second failure
 
-Raw sleep now sets a two-flop kill pair asynchronously, and the pair clears on the second rising edge of clk_ref with sleep low, as a reset synchroniser does. ready and pump_en are the TRACK register gated by kill. They fall at once with sleep and rise only on a rising clock edge, at least a cycle after sleep falls.
+Raw sleep now clears the TRACK register and sets a kill register asynchronously, as a reset synchroniser does. kill clears on the first rising edge of clk_ref with sleep low, and the TRACK register can rise on the next. ready and pump_en are that one register, so they fall at once with sleep and rise only on a rising clock edge, at least a cycle after sleep falls. A first version gated the TRACK register with kill through an AND gate, but both registers can switch at the same edge, when sleep has just fallen and the phase leaves TRACK, and the gate could then glitch high. One register cannot.
 
 The testbench's model has the kill pair, and its edge rule now exempts only a fall of ready or pump_en with sleep. Every rise must come on a rising clock edge and at least a cycle after the previous edge. Both earlier versions of the RTL fail it (2,484 and 3,769 failures), and the present one counts 0 failures and 0 unknown output bits over 5,245 reference cycles.
