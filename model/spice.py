@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -52,9 +53,27 @@ def inline(path, cells):
     return "\n".join(lines) + "\n"
 
 
+def localize(body, folder):
+    """Copy each co-simulation that the deck loads into its run folder, under a lower-case name
+
+    ngspice reads the netlist in lower case, so a path with capitals, such as a temporary clone,
+    would not be found.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = re.findall(r'sim_args=\["([^"]+)"\]', body)
+    for index, source in enumerate(dict.fromkeys(sources)):
+        if not pathlib.Path(source).is_file():
+            raise SimulationError(f"the co-simulation {source} does not exist: run make rtl")
+        local = f"cosim{index}.vvp"
+        shutil.copyfile(source, folder / local)
+        body = body.replace(f'sim_args=["{source}"]', f'sim_args=["./{local}"]')
+    return body
+
+
 def bench(name, path, header, netlist, folder, params, expected):
     """Run a deck of benches/ on the corner's header and netlist"""
-    body = inline(ROOT / path, defined_cells(netlist))
+    body = localize(inline(ROOT / path, defined_cells(netlist)), folder)
     return run(name, assemble(body, header, netlist, params), folder, expected)
 
 

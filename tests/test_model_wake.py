@@ -163,3 +163,16 @@ def test_inline_missing_include_fails(tmp_path):
     deck.write_text("title\n.include nothing_here.spice\n")
     with pytest.raises(spice.SimulationError):
         spice.inline(deck, set())
+
+
+def test_cosimulation_is_copied_under_a_lower_case_name(tmp_path):
+    print("checking the co-simulation copy")
+    source = tmp_path / "Build" / "Seq.vvp"
+    source.parent.mkdir()
+    source.write_text("vvp")
+    body = f'aseq [a] [b] m\n.model m d_cosim simulation="ivlng" sim_args=["{source}"]\n'
+    local = spice.localize(body, tmp_path / "run")
+    assert 'sim_args=["./cosim0.vvp"]' in local
+    assert (tmp_path / "run" / "cosim0.vvp").read_text() == "vvp"
+    with pytest.raises(spice.SimulationError):
+        spice.localize('sim_args=["/nowhere/seq.vvp"]', tmp_path / "run")

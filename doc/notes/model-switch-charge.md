@@ -17,3 +17,7 @@ With the op-amp's output as a source behind 4 kOhm, the deck put t 1.0 mV above 
 ## Leakage that the drift deck hid
 
 With C_az drawn a hundred times too small (the planted fault), the drift deck found under 0.1 pF from x to n and printed no figure, so the model had no drift rate. The deck now prints the leakage into n whenever the operating point holds, and voids only the rate, and the model divides that leakage by C_az from its own capacitance deck.
+
+## Co-simulation path in lower case
+
+In a clone under a temporary folder with capitals in its name, the model bench's wake runs found no sequencer ("Unable to open input file") and the run voided model_agreement. ngspice reads the netlist in lower case, including the path in d_cosim's sim_args, and the project's own folder has none. The bench now copies the compiled sequencer into each run folder under a lower-case name, as signoff does for its own decks.
