@@ -116,14 +116,16 @@ def main(argv=None):
         name = level_name(level)
         blocks = blocks_at(level, args.header, args.netlist, folder, common)
         terms = wake.wake_step(blocks)
+        terms_mv = {term: value * 1e3 for term, value in terms.items()}
         model_mv = wake.total(terms) * 1e3
-        for term, value in terms.items():
-            print(f"{term}_{name}_mv = {value * 1e3:.5f}")
+        noise_mv = 3 * wake.noise_estimate(blocks) * 1e3
+        for term, value in terms_mv.items():
+            print(f"{term}_{name}_mv = {value:.5f}")
         print(f"step_model_{name}_mv = {model_mv:.5f}")
-        print(f"noise_3sigma_{name}_mv = {3 * wake.noise_estimate(blocks) * 1e3:.4f}")
+        print(f"noise_3sigma_{name}_mv = {noise_mv:.4f}")
         print(f"ktc_caz_{name}_uv = {wake.ktc(blocks) * 1e6:.2f}")
-        entry = {"terms_mv": {term: value * 1e3 for term, value in terms.items()}, "model_mv": model_mv,
-                 "noise_3sigma_mv": 3 * wake.noise_estimate(blocks) * 1e3, "blocks": dataclasses.asdict(blocks)}
+        entry = {"terms_mv": terms_mv, "model_mv": model_mv, "noise_3sigma_mv": noise_mv,
+                 "blocks": dataclasses.asdict(blocks)}
         record["levels"][name] = entry
         if args.no_transistors:
             continue

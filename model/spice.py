@@ -20,9 +20,12 @@ def stdcell_library():
     return kit / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
-def defined_cells(netlist):
-    text = pathlib.Path(netlist).read_text()
+def subcircuits(text):
     return set(re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
+
+
+def defined_cells(netlist):
+    return subcircuits(pathlib.Path(netlist).read_text())
 
 
 def inline(path, cells):
@@ -43,9 +46,8 @@ def inline(path, cells):
                 continue
             if not target.is_file():
                 raise SimulationError(f"{path.name} includes {include.group(1)}, which does not exist")
-            text = target.read_text()
-            subcircuits = set(re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
-            if subcircuits and subcircuits <= cells:
+            defined = subcircuits(target.read_text())
+            if defined and defined <= cells:
                 continue
             lines += inline(target, cells).splitlines()
             continue
