@@ -31,12 +31,13 @@ build/sizing/gmid.log: sizing/gmid.sp build/spice/.spiceinit
 sizing: build/sizing/gmid.log
 	$(PYTHON) sizing/size.py build/sizing/gmid.log
 
-# sequencer for d_cosim
-rtl: build/rtl/lf_sequencer.vvp
+# sequencer for d_cosim, compiled by Verilator into a library that ngspice steps directly
+rtl: build/rtl/lf_sequencer_vl.so
 
-build/rtl/lf_sequencer.vvp: rtl/lf_sequencer.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+build/rtl/lf_sequencer_vl.so: rtl/lf_sequencer_vl.v rtl/lf_sequencer.sv
+	rm -rf build/rtl/vlnggen && mkdir -p build/rtl/vlnggen
+	cd build/rtl/vlnggen && ngspice vlnggen $(CURDIR)/rtl/lf_sequencer_vl.v $(CURDIR)/rtl/lf_sequencer.sv > vlnggen.log 2>&1
+	mv build/rtl/vlnggen/lf_sequencer_vl.so $@
 
 # op-amp core layout from the kit's PCells
 layout: build/gds/lf_opamp_core.gds

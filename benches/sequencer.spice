@@ -12,7 +12,10 @@ ain [clk_ref rst_n sleep] [clk_d rst_d sleep_d] lf_seq_in
 
 * Run the RTL
 aseq [clk_d rst_d sleep_d] [hold_n_d sr_on_d pump_on_d ready_d] lf_seq_rtl
-.model lf_seq_rtl d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/rtl/lf_sequencer.vvp"]
+* Verilator, not Icarus: with Icarus one wake run under full load stopped the co-simulation ahead of
+* a time step that ngspice then rejected, and the same deck ran clean when repeated. ngspice steps
+* a Verilator model itself, so a deck passes or fails the same way every time.
+.model lf_seq_rtl d_cosim simulation="$ROOT/build/rtl/lf_sequencer_vl.so" delay=10p
 
 * Drive analog levels
 aout [hold_n_d sr_on_d pump_on_d ready_d] [hold_n_a sr_on_a pump_on_a ready_a] lf_seq_out

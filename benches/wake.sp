@@ -1,15 +1,16 @@
 wake step of the auto-zeroed loop filter
 * The operating point is taken in HOLD, with the op-amp in unity feedback, x, n and vout preset to
 * vref and t, t' and the resistor nodes to vhold by .ic. Reset keeps HOLD, and the run goes through
-* WAKE, TRACK, PUMP_OFF, eight cycles of HOLD (50 us) and WAKE. The offset is auto-zeroed in the first
-* HOLD, so every figure is read after a real auto-zero.
+* WAKE, TRACK, PUMP_OFF, eight cycles of HOLD (50 us), WAKE and 9 us of TRACK with the pump enabled
+* and up and dn low. The offset is auto-zeroed in the first HOLD, so every figure is read after a real
+* auto-zero.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../cells/lf_top.spice
-.param vdd=1.2 vhold=0.6
+.param vdd=1.2 vhold=0.6 rsel=0
 .param tref=6.25u tsleep_on=14u tsleep_off=72u
 
 * supplies and references
@@ -30,7 +31,8 @@ xbslp sleep slp_src vdig 0 sg13g2_buf_1
 xbup up 0 vdig 0 sg13g2_buf_1
 xbdn dn 0 vdig 0 sg13g2_buf_1
 xbisel isel 0 vdig 0 sg13g2_buf_1
-xbrsel rsel 0 vdig 0 sg13g2_buf_1
+vrsel rsel_src 0 {rsel*vdd}
+xbrsel rsel rsel_src vdig 0 sg13g2_buf_1
 
 * filter and oscillator input
 xtop vdd 0 ibias vref up dn isel rsel clk_ref rst_n sleep vctrl ready lf_top
@@ -39,8 +41,8 @@ cosc vctrl 0 0.5p
 * held nodes start at the held level
 .ic v(vctrl)={vhold} v(xtop.xcore.tp)={vhold} v(xtop.xcore.xfilt.ci)={vhold} v(xtop.xcore.xfilt.rmid)={vhold} v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4 v(xtop.xcore.vout)=0.4
 
-* End 10 ns after TRACK begins, before lf_phases enables the pump, because nothing later is read.
-.tran 5n 94.76u 0 100n
+* TRACK begins at 94.75 us, so the run ends 50 ns after the enable read.
+.tran 5n 103.8u 0 100n
 
 .control
 save vdd vctrl vref ready xtop.hold xtop.xcore.tp xtop.xcore.x xtop.xcore.n xtop.xcore.vout
@@ -55,12 +57,14 @@ let tbefore = thold - 10n
 let tend = twake - 10n
 let tread = ttrack - 10n
 let tfrozen = thold + 3u
+let tenabled = ttrack + 9u
 
 * step, droop and offsets
 * t' settles through R_z for a few microseconds after hold entry, so its droop is read over the
 * rest of HOLD and scaled to 50 us.
 meas tran vt_hold find v(vctrl) at=$&tbefore
 meas tran vt_read find v(vctrl) at=$&tread
+meas tran vt_enabled find v(vctrl) at=$&tenabled
 meas tran vtp_start find v(xtop.xcore.tp) at=$&tfrozen
 meas tran vtp_end find v(xtop.xcore.tp) at=$&tend
 meas tran vaz_end find v(xtop.xcore.n) at=$&tend
@@ -70,11 +74,13 @@ meas tran vref_track find v(vref) at=$&tbefore
 meas tran vout_min min v(xtop.xcore.vout) from=$&tfrozen to=$&tend
 meas tran vout_max max v(xtop.xcore.vout) from=$&tfrozen to=$&tend
 let step = 1000 * (vt_read - vt_hold)
+let enable_step = 1000 * (vt_enabled - vt_read)
 let droop = 1000 * (vtp_end - vtp_start) * 50u / (tend - tfrozen)
 let offraw = 1000 * (vaz_end - vx_end)
 let offres = 1000 * (vx_track - vref_track)
 echo "step_mv = $&step"
 echo "droop_mv = $&droop"
+echo "enable_step_mv = $&enable_step"
 echo "offset_raw_mv = $&offraw"
 echo "offset_residual_mv = $&offres"
 .endc

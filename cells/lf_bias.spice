@@ -1,40 +1,52 @@
 * lf_bias: cascoded mirror bias network
 
-.subckt lf_bias vdd vss ibias iop ipp ipn ncas pcas
+.subckt lf_bias vdd vss ibias iop ipp ncas pcas
 
 * ibias reference, wide-swing diode
-* The fingers copy the pump's own so that ipp and ipn see the same densities as the pump references.
-xnref_cascode ibias ncas nref_mid vss sg13_lv_nmos w=8.27u l=3u as=2.812p ad=2.812p ps=17.22u pd=17.22u ; pump sink cascode finger
-xnref_source nref_mid ibias vss vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u ; same finger as the pump sink devices
+* The diode is one sink finger of lf_pump, with a replica of the pump's switch pair below it, and the
+* pump's sink fingers take their gate from it directly: one mirror from ibias to the UP current.
+xnref_cascode ibias ncas nref_mid vss sg13_lv_nmos w=2.76u l=1u as=0.4692p ad=0.9384p ps=3.1u pd=6.2u ; pump sink cascode finger
+xnref_source nref_mid ibias nref_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u ; pump sink finger
+xnref_switch nref_tail vdd nref_foot vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u ; pump switch finger, always on
+xnref_foot nref_foot vdd vss vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
 
-* 2 uA sinks for the op-amp, the pump source reference and the local PMOS reference
-xnop_cascode iop ncas nop_mid vss sg13_lv_nmos w=8.27u l=3u as=2.812p ad=2.812p ps=17.22u pd=17.22u ; one finger, 1:1
-xnop_source nop_mid ibias vss vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u ; one finger, 1:1
-xnpp_cascode ipp ncas npp_mid vss sg13_lv_nmos w=8.27u l=3u as=2.812p ad=2.812p ps=17.22u pd=17.22u ; one finger, 1:1
-xnpp_source npp_mid ibias vss vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u ; one finger, 1:1
-xnpref_cascode pref ncas npref_mid vss sg13_lv_nmos w=8.27u l=3u as=2.812p ad=2.812p ps=17.22u pd=17.22u ; one finger, 1:1
-xnpref_source npref_mid ibias vss vss sg13_lv_nmos w=1.29u l=2u as=0.4386p ad=0.4386p ps=3.26u pd=3.26u ; one finger, 1:1
+* 16 uA into the pump's source reference
+* Eight fingers, each its own instance, because this crossing adds to the DN current alone.
+xnpp_cascode ipp ncas npp_mid vss sg13_lv_nmos w=2.76u l=1u as=0.4692p ad=0.9384p ps=3.1u pd=6.2u m=8 ; one cascode finger per source
+xnpp_source1 npp_mid ibias npp_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u ; pump sink finger
+xnpp_source2 npp_mid ibias npp_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
+xnpp_source3 npp_mid ibias npp_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
+xnpp_source4 npp_mid ibias npp_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
+xnpp_source5 npp_mid ibias npp_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
+xnpp_source6 npp_mid ibias npp_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
+xnpp_source7 npp_mid ibias npp_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
+xnpp_source8 npp_mid ibias npp_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
+xnpp_switch npp_tail vdd npp_foot vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u m=8 ; switch replica
+xnpp_foot npp_foot vdd vss vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u m=8
 
-* PMOS reference and the 2 uA source into the pump sink reference
-xppref_cascode pref pcas ppref_mid vdd sg13_lv_pmos w=2.11u l=1u as=0.7174p ad=0.7174p ps=4.9u pd=4.9u ; pump source cascode finger
-xppref_source ppref_mid pref vdd vdd sg13_lv_pmos w=4.61u l=2u as=1.567p ad=1.567p ps=9.9u pd=9.9u ; same finger as the pump source devices
-xppn_cascode ipn pcas ppn_mid vdd sg13_lv_pmos w=2.11u l=1u as=0.7174p ad=0.7174p ps=4.9u pd=4.9u ; one finger, 1:1
-xppn_source ppn_mid pref vdd vdd sg13_lv_pmos w=4.61u l=2u as=1.567p ad=1.567p ps=9.9u pd=9.9u ; one finger, 1:1
+* 2 uA sink for the op-amp
+xnop_cascode iop ncas nop_mid vss sg13_lv_nmos w=2.76u l=1u as=0.4692p ad=0.9384p ps=3.1u pd=6.2u ; one finger, 1:1
+xnop_source nop_mid ibias nop_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u ; one finger, 1:1
+xnop_switch nop_tail vdd nop_foot vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u ; switch replica
+xnop_foot nop_foot vdd vss vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
 
 * cascode gate generators
-* Each cascode gate comes from a cascode replica at the pump density stacked on rppd (0.15 V under ncas, 0.2 V under pcas), and that drop sets the Vds of every source below a cascode.
-* The generators draw their current from ibias through xpcas_sink, not through any cascode, so the network cannot rest with its cascodes off.
-xrpcas vdd pcas_top vss rppd w=0.5u l=192.3u b=0 ; 100 kOhm, 2 uA gives 0.2 V
-xpcas_diode pcas pcas pcas_top vdd sg13_lv_pmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u ; half a cascode finger at 1 uA
-xpcas_sink pcas ibias vss vss sg13_lv_nmos w=0.65u l=2u as=0.221p ad=0.221p ps=1.98u pd=1.98u ; half a source finger, uncascoded because 1 uA need not be exact
-xncas_source ncas pcas pcas_top vdd sg13_lv_pmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u ; copy of the pcas diode, 1 uA
-xncas_diode ncas ncas ncas_bottom vss sg13_lv_nmos w=4.13u l=3u as=1.404p ad=1.404p ps=8.94u pd=8.94u ; half a cascode finger at 1 uA
+* Each cascode gate comes from a cascode replica at the pump density stacked on rppd (0.15 V under
+* ncas, 0.3 V under pcas), and that drop sets the Vds of every source below a cascode. The PMOS
+* sources run at gm/ID 7.4 and need the larger drop.
+* The generators draw their current from ibias through xpcas_sink, not through any cascode, so the
+* network cannot rest with its cascodes off.
+xrpcas vdd pcas_top vss rppd w=0.5u l=288.5u b=0 ; 150 kOhm, 2 uA gives 0.3 V
+xpcas_diode pcas pcas pcas_top vdd sg13_lv_pmos w=0.53u l=0.5u as=0.18p ad=0.18p ps=1.74u pd=1.74u ; half a cascode finger at 1 uA
+xpcas_sink_source1 pcas ibias pcas_sink_stack vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u ; two sink fingers in series give about 1 uA, which need not be exact
+xpcas_sink_source2 pcas_sink_stack ibias vss vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
+xncas_source ncas pcas pcas_top vdd sg13_lv_pmos w=0.53u l=0.5u as=0.18p ad=0.18p ps=1.74u pd=1.74u ; copy of the pcas diode, 1 uA
+xncas_diode ncas ncas ncas_bottom vss sg13_lv_nmos w=1.38u l=1u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u ; half a cascode finger at 1 uA
 xrncas ncas_bottom vss vss rppd w=0.5u l=288.5u b=0 ; 150 kOhm, 1 uA gives 0.15 V, which leaves the sink cascode saturated at 0.30 V
 
 * wire loads
 xwire_ibias ibias vss cparasitic c=5f
 xwire_ncas ncas vss cparasitic c=5f
 xwire_pcas pcas vss cparasitic c=5f
-xwire_pref pref vss cparasitic c=3f
 
 .ends lf_bias

@@ -12,8 +12,8 @@
 xphase vdd vss hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en lf_phases
 
 * bias, pump, op-amp, switches, filter
-xbias vdd vss ibias iop ipp ipn ncas pcas lf_bias
-xpump vdd vss x up dn isel pump_en ipp ipn ncas pcas lf_pump
+xbias vdd vss ibias iop ipp ncas pcas lf_bias
+xpump vdd vss x up dn isel pump_en ibias ipp ncas pcas lf_pump
 xamp vdd vss vref n vout iop lf_opamp_core
 xaz vdd vss x n vout vctrl vref az az_b sx sx_b st st_b lf_autozero
 xfilt vdd vss x vctrl tp rsel sr sr_b byp byp_b lf_filter
@@ -26,8 +26,8 @@ xwout vout vss cparasitic c=10f
 xwt vctrl vss cparasitic c=15f
 xwref vref vss cparasitic c=10f
 xwiop iop vss cparasitic c=10f
+xwibias ibias vss cparasitic c=10f
 xwipp ipp vss cparasitic c=10f
-xwipn ipn vss cparasitic c=10f
 xwncas ncas vss cparasitic c=10f
 xwpcas pcas vss cparasitic c=10f
 xwaz az vss cparasitic c=8f

@@ -12,7 +12,7 @@ xcp t x cap_cmim w=36.5u l=36.5u ; C_p = 2 pF, the pole at 15 times the zero
 
 * summing-node capacitor
 * Holds x within about 0.1 V while a 16 uA pulse outruns the op-amp, so the pump keeps its compliance.
-xcx x vss cap_cmim w=44.7u l=44.7u ; 3 pF
+xcx x vss cap_cmim w=48.3u l=48.3u ; 3.5 pF
 
 * zero resistor, two equal halves of 650 kOhm
 xrz1 ci rmid vss rppd w=0.5u l=1250u ; 2500 squares at 260 Ohm
@@ -20,10 +20,18 @@ xrz2 rmid tp vss rppd w=0.5u l=1250u
 
 * rsel switch across the second half
 * Long channel because both ends sit at vctrl, 0.4 to 0.8 V; 20 kOhm is under 3% of the half.
-xrsn rmid rsel tp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrsp rmid rsel_b tp vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrin rsel_b rsel vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate drive only
-xrip rsel_b rsel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* It is open whenever S_r is, because in HOLD both its ends lie on the held island, and a gate held
+* on there leaks into it (1.24 mV in 50 us at 85 C on the fast corner, 0.4 V held).
+xrsn rmid rsel_on tp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsp rmid rsel_on_b tp vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Gate it with rsel AND sr
+xrsel_nand_n1 rsel_on_b rsel rsel_stack vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, twice the inverter NMOS
+xrsel_nand_n2 rsel_stack sr vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, twice the inverter NMOS
+xrsel_nand_p1 rsel_on_b rsel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the PMOS switch gate, as the lf_phases drivers do
+xrsel_nand_p2 rsel_on_b sr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the PMOS switch gate, as the lf_phases drivers do
+xrsel_on_n rsel_on rsel_on_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the NMOS switch gate only
+xrsel_on_p rsel_on rsel_on_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for mobility
 
 * S_r, between t' and t
 * Small: its channel charge lands on C_I at hold entry, and 34 kOhm in series with R_z is about 5% of

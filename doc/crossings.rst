@@ -85,10 +85,7 @@ miss in the pending list.
 Results
 -------
 
-The table below was generated before the PMOS compensation of lf_pump was lowered from 5 to 4.5 fF a
-finger. After that change, the increment testbench alone was run again at two crossings with isel = 1
-(``signoff sim`` on a copy of the cells): increment_down reads 4.9% at sf, 1.20 V, 25 C, now met, and
-6.5% at ff, 1.32 V, 85 C with wcs passives, still missed, while increment_up reads 4.9% there. The other
-crossings and testbenches were not run again, because the change moves only the charge of DN pulses.
+The table below comes from one ``make crossings JOBS=5`` run on 2026-12-21 (11:37 UTC) on the circuits of
+this release, with the pump's parked inner nodes and the sequencer co-simulated on Verilator.
 
 .. include:: crossings_table.rst

@@ -153,8 +153,10 @@ as sleep is high.
 
 When you release sleep, the sequencer enters WAKE. S_az opens, then S_x, and S_t closes, so the loop
 closes through C_p alone while the output slews to the held level. On the falling clock edge half a cycle
-later S_r joins C_I again, together with S_b, which bypasses R_z with 150 kOhm. One cycle after wake the
-sequencer returns to TRACK, raises ready and enables the pump after S_b has opened. Sleep also gates the
+later S_r joins C_I again, together with S_b, which bypasses R_z with 150 kOhm, and with the rsel switch
+when rsel is high. One cycle after wake the sequencer returns to TRACK, raises ready and enables the pump
+after S_b has opened. The pump's bias lines stay live while it is disabled, and its enable gates only the
+switch decode, so enabling it moves no line. Sleep also gates the
 pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped
 reference. Both return on the second rising edge of clk_ref after sleep falls, so ready never rises while
 the pump is off or between reference edges.
@@ -212,7 +214,8 @@ The multiplier around the filter must meet these requirements:
 
 - ready low must hold the phase detector and the feedback divider in reset, and its rise releases both.
   Otherwise the pump is enabled onto a phase-detector pulse that has grown through the whole hold. The
-  pump needs about 0.5 us after it is enabled to reach its current, and this order leaves it that time.
+  first comparison then comes one reference cycle after TRACK begins, and that pulse carries its full
+  charge (row first_pulse).
 - clk_ref must run until the sequencer has reached HOLD, two to four cycles after sleep rises. A
   reference that stops earlier leaves C_I connected to the disabled pump.
 - Each stretch of TRACK must stay within the lengths given under TRACK length.
@@ -260,6 +263,24 @@ about 40% above 2 MHz/V makes it unstable. Bound the oscillator gain accordingly
 The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA or 50 ns at
 16 uA. Pulses in lock are far shorter, but long acquisition pulses saturate the output for a while.
 
+Charge pump
+-----------
+
+The pump switches its current sources at their sources. Between pulses every inner node of a leg sits at
+a defined level, so that each pulse of a train delivers the same charge as the first (the fourth pulse
+differs from the first by at most 0.02% in the run below). The node between each source and its cascode
+is parked on out, so that the charge that a pulse takes from it returns to out. A sink tail rests on that
+node and a source tail on vss. UP and DN are not timed alike: in simultaneous 2 ns pulses, as a phase
+detector gives in lock, the UP side delivers I times 1.25 to 1.59 ns more, because the charge that a sink
+tail and its fingers take from out at every pulse has no counterpart on the DN side. A multiplier locks
+with that static phase offset.
+
+The random mismatch of UP against DN is 11.3% at 3 sigma with 4 uA at the slow corner (ten samples),
+and 6.0 to 6.4% with 16 uA. The UP current passes one mirror from ibias and the DN current one NMOS
+crossing and one PMOS mirror, but the sink fingers are kept at 1.29 by 2 um, because larger ones hand so
+much channel charge to out that the pulse rows fail. Between pulses the pump sources up to 264 pA into x
+at the fast corner, and 3 to 8 pA at typical.
+
 TRACK length
 ------------
 
@@ -268,8 +289,8 @@ appears whole in the next wake step. You should keep each stretch of TRACK withi
 which hold the drift within 0.3 mV at any held level. A longer stretch needs a short pass through HOLD to
 re-zero.
 
-The drift rates come from the drift testbench in the sign-off run of 2026-12-21
-(``signoff run signoff/azlf.toml``) on the extracted op-amp core. The lengths are rounded down.
+The drift rates come from the drift testbench in the sign-off run of 2026-12-21 that started at 11:09
+UTC (``signoff run signoff/azlf.toml``), on the extracted op-amp core. The lengths are rounded down.
 
 .. list-table::
    :header-rows: 1
@@ -284,19 +305,19 @@ The drift rates come from the drift testbench in the sign-off run of 2026-12-21
      - 0.20 mV/ms
      - 1,500 us
    * - fast_1p32V_85C
-     - 1.58 mV/ms
-     - 190 us
+     - 1.59 mV/ms
+     - 180 us
 
 Results
 -------
 
-Every figure in this table comes from the sign-off run of 2026-12-21 at 04:35 UTC (``signoff run
-signoff/azlf.toml``), after the last change of every circuit, except the sequencer's rows, which come
-from ``signoff sim`` of the benches sequencer and flow after the sequencer's last change. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and
-fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). Rows with mismatch use ten fixed-seed samples and are
-judged at the mean plus and minus three sigma. The source says whether a figure rests on the extracted
-op-amp core or on the schematic alone. Rows marked stretch gate nothing. The rows from phases_gap on
-are the project's own, and the others are those of the specification.
+Every figure in this table comes from the sign-off run of 2026-12-21 that started at 11:09 UTC
+(``signoff run signoff/azlf.toml``), on the circuits of this release, with the sequencer co-simulated on
+Verilator. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V,
+-40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). Rows with mismatch use ten
+fixed-seed samples and are judged at the mean plus and minus three sigma. The source says whether a
+figure rests on the extracted op-amp core or on the schematic alone. Rows marked stretch gate nothing.
+The rows from phases_gap on are the project's own, and the others are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -309,111 +330,111 @@ are the project's own, and the others are those of the specification.
      - Source
      - Status
    * - function_typical
-     - wake step at 0.6 V, whole circuit with the sequencer, typical corner
+     - wake step at 0.6 V, whole circuit with sequencer
      - within 2 mV
-     - 0.081 mV
+     - 0.085 mV, typical
      - extracted core
      - met
    * - function
      - the same at every corner
      - within 2 mV
-     - 0.148 mV, fast
+     - 0.125 mV, fast
      - extracted core
      - met
    * - wake_step
-     - wake step after a 50 us hold at 0.4, 0.6 and 0.8 V, 3 sigma
+     - wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma
      - within 2 mV
-     - 0.244 mV, fast, 0.8 V
+     - 0.226 mV, fast, 0.8 V
      - extracted core
      - met
    * - wake_step_stretch
-     - the same
+     - the same, stretch
      - within 1 mV
-     - 0.244 mV, fast, 0.8 V
+     - 0.226 mV, fast, 0.8 V
      - extracted core
-     - met (stretch)
+     - met
    * - offset_before_autozero
      - op-amp offset stored on C_az, 3 sigma
      - reported
-     - -6.8 to 5.2 mV, slow
+     - -8.9 to 9.4 mV, slow
      - extracted core
      - reported
    * - offset_after_autozero
      - x minus vref in TRACK, 3 sigma
      - reported
-     - 0.25 mV, fast, 0.4 V
+     - 0.25 mV, fast
      - extracted core
      - reported
    * - hold_droop
      - change of t' over 50 us of HOLD, fast corner
      - within 0.5 mV
-     - 0.10 mV, 0.4 V
+     - 0.10 mV at 0.4 V
      - extracted core
      - met
    * - opamp_gain
      - op-amp DC gain in the loop
      - at least 66 dB
-     - 79.5 dB, slow, 0.8 V
+     - 79.4 dB, slow, 0.8 V
      - extracted core
      - met
    * - opamp_phase_margin
-     - op-amp loop margin in TRACK, in WAKE and with S_b closed
+     - loop margin in TRACK, WAKE and with S_b closed
      - at least 55 deg
-     - 64.7 deg, fast, 0.8 V
+     - 63.0 deg, fast
      - extracted core
      - met
    * - autozero_phase_margin
-     - op-amp margin in unity feedback through S_az
+     - margin in unity feedback through S_az
      - at least 55 deg
-     - 61.3 deg, fast
+     - 61.5 deg, fast
      - extracted core
      - met
    * - pump_mismatch
-     - up against down current at 0.35 to 0.45 V
+     - up against down current, 0.35 to 0.45 V
      - within 3%
-     - 0.44%, fast, isel 0
+     - -1.58%, fast
      - schematic
      - met
    * - increment_up
      - rise per eight UP pulses against 8 I t / C
      - within 5%
-     - 3.9%, fast, isel 0
+     - 4.5%, fast, isel 1
      - extracted core
      - met
    * - increment_down
      - fall per eight DN pulses against 8 I t / C
      - within 5%
-     - 4.0%, typical, isel 1
+     - 4.8%, fast, isel 0
      - extracted core
      - met
    * - supply_current
-     - supply current while tracking, typical corner
+     - supply current while tracking
      - at most 200 uA
-     - 46.8 uA, isel 1
+     - 57.0 uA, typical
      - extracted core
      - met
    * - input_noise
-     - op-amp input noise at 1 MHz, an estimate from .noise
-     - at most 25 nV/rtHz
-     - 47.2 nV/rtHz, fast
+     - input noise at 1 MHz, .noise estimate
+     - at most 25 nV/rtHz (stretch)
+     - 46.4 nV/rtHz, fast
      - extracted core
-     - missed (stretch)
+     - missed
    * - model_agreement
-     - model minus transistors on the wake step at 0.4, 0.6 and 0.8 V, typical corner
+     - model minus transistors, wake step
      - within 0.5 mV
-     - -0.021 mV, 0.8 V
+     - -0.020 mV, typical
      - model against extracted core
      - met
    * - sequencer_bench, sequencer_reset
-     - self-checking testbench of the sequencer and unknown outputs after reset, Icarus
+     - sequencer testbench in Icarus
      - 0 failures, 0 unknown outputs
-     - 0 and 0
+     - 0, 0
      - RTL
      - met
    * - sequencer_routing, sequencer_slack_slow, sequencer_slack_fast
-     - the sequencer through the kit's OpenROAD flow, 5% derate
+     - OpenROAD flow of the sequencer, 5% derate
      - no violation, no negative slack
-     - 0 violations, 0.293 ns slow, 0.124 ns fast
+     - 0 violations, 0.294 ns slow, 0.124 ns fast
      - routed layout
      - met
    * - phases_gap
@@ -425,13 +446,13 @@ are the project's own, and the others are those of the specification.
    * - phases_reset_bypass
      - S_b gate while a reset hits TRACK
      - at most 0.2 V
-     - 0.14 mV, typical
+     - 0.1 mV
      - schematic
      - met
    * - switch_ron_az, switch_ron_x
      - on-resistance of S_az and S_x at 0.40 V
      - at most 10 kOhm
-     - 3.4 and 5.5 kOhm, slow
+     - 3.4, 5.5 kOhm, slow
      - schematic
      - met
    * - switch_ron_t
@@ -443,40 +464,75 @@ are the project's own, and the others are those of the specification.
    * - drift_rate
      - drift of the stored offset while tracking
      - within 3 mV/ms
-     - 1.58 mV/ms, fast, 0.8 V
+     - 1.59 mV/ms, fast
      - extracted core
      - met
    * - pump_mismatch_3sigma
      - up against down current over ten mismatch samples, 3 sigma
      - within 3%
-     - 16.0%, slow, isel 0
+     - 11.3%, slow, isel 0
      - schematic
      - missed
    * - pump_disabled_leakage
      - pump output current with pump_en low
      - within 0.5 nA
-     - 100 pA, fast
+     - 264 pA, fast
      - schematic
      - met
    * - pump_idle_leakage
      - enabled pump output current between pulses
      - within 0.5 nA
-     - 102 pA, fast
+     - 264 pA, fast
      - schematic
      - met
    * - pump_charge_up, pump_charge_down
-     - charge of one 0.4 pC pulse into a held output
+     - charge of the first and fourth 0.4 pC pulse of a train
      - within 5%
-     - 2.5%, fast (UP), -4.0%, typical, isel 1 (DN)
+     - 3.3%, fast (UP), -3.7%, slow (DN)
      - schematic
      - met
+   * - pump_memory_up, pump_memory_down
+     - fourth pulse of a train minus the first
+     - within 1%
+     - within 0.02%
+     - schematic
+     - met
+   * - pump_offset
+     - net charge of simultaneous 2 ns UP and DN pulses over I
+     - within 0.2 ns
+     - 1.59 ns, fast
+     - schematic
+     - missed
+   * - first_pulse
+     - 100 ns UP pulse one cycle after the enable against I t
+     - within 5%
+     - 1.2%, fast
+     - schematic
+     - met
+   * - enable_step
+     - vctrl 9 us into TRACK minus the wake read
+     - within 0.1 mV
+     - -0.46 mV, fast, 0.8 V
+     - extracted core
+     - missed
+   * - hold_droop_rsel1
+     - hold_droop with rsel = 1
+     - within 0.5 mV
+     - 0.10 mV at 0.4 V
+     - extracted core
+     - met
+   * - wake_step_rsel1
+     - wake step with rsel = 1, no mismatch
+     - within 2 mV
+     - 0.48 mV, fast, 0.8 V
+     - extracted core
+     - met
 
-Two rows are missed in this run. The row pump_mismatch_3sigma reaches 8.6 to 16.0% at 3 sigma,
-depending on corner, current and output level, because of the 1:1 NMOS mirrors of the pump. The row
-input_noise is a stretch row and gates nothing. The row increment_down is met with about 1% of margin
-(4.0% at typical with isel = 1), and pump_charge_down likewise (-4.0%). At the crossing of fast
-transistors, 1.32 V and 85 C with wcs capacitors, outside this run, increment_down reads 6.5% with
-isel = 1.
+Four rows are missed in this run. pump_mismatch_3sigma reaches 11.3% at 3 sigma with 4 uA at the slow
+corner, because the pump's sink fingers stay small (see Charge pump). pump_offset reads 1.25 to 1.59 ns, the UP
+side long at every corner, current and level. enable_step reads -0.44 to -0.46 mV at the fast corner,
+from about 0.38 nA of leakage into x that flows through R_z once S_b opens, and at most 0.044 mV at the
+other corners. input_noise is a stretch row and gates nothing.
 
 Noise
 -----
@@ -487,7 +543,7 @@ samples at each of the two auto-zeros. ``make budget`` gives 3 sigma of the wake
 0.52 mV at typical, 0.44 mV at the slow corner and 0.60 mV at the fast corner, at every held level. Most
 of it is the op-amp's noise in the auto-zero bandwidth, because kT/C of C_az alone is 23 uV at typical.
 The transient runs of the results are noiseless, so their wake-step figures do not contain this noise.
-Added to the worst transistor figure, 0.24 mV, the estimate stays inside the 2 mV of the specification
+Added to the worst transistor figure, 0.23 mV, the estimate stays inside the 2 mV of the specification
 but takes most of the 1 mV stretch limit.
 
 Figures

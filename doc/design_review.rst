@@ -4,8 +4,9 @@ Design review
 The plan of the loop filter was reviewed before any circuit was drawn, by reading the specification and the
 plan and working concrete cases through them by hand. A second reading of the plan added five cases (C1 to
 C5) after the first circuits existed, a review of the first cut added four (W1 to W4), and a reading of the
-changed wake sequence against the specification and the plan added three (D1 to D3), and a reading of
-the changed sequencer outputs added two (E1 and E2). Each finding below is a failing case that the plan had, with the fix
+changed wake sequence against the specification and the plan added three (D1 to D3), a reading of
+the changed sequencer outputs added two (E1 and E2), a review of the built specification added seven
+(P1 to P7) and a review of the plan beyond the specification added five (N1 to N5). Each finding below is a failing case that the plan had, with the fix
 that the design carries and the run that covers it in this project. "CI" means that ``signoff run
 signoff/azlf.toml`` runs it at every landing.
 
@@ -66,8 +67,8 @@ signoff/azlf.toml`` runs it at every landing.
      - serious
      - A disabled pump with its switches at Vgs = 0 leaked about 10 nA at 85 C, fast corner, which WAKE
        integrates onto the control voltage.
-     - pump_en low pulls the current-source gates to their rails and also gates the switches and parks the
-       inner nodes.
+     - pump_en low gates the switch decode, and every inner node of a leg then rests at a defined level with
+       its source off and no leaky switch facing out. The gate clamps of the first fix were removed for P1.
      - The project's row pump_disabled_leakage, under 0.5 nA at every corner and output level (CI).
    * - R7
      - serious
@@ -177,9 +178,7 @@ signoff/azlf.toml`` runs it at every landing.
      - moderate
      - Pump matching was judged without mismatch only.
      - The project's row pump_mismatch_3sigma judges ten fixed-seed samples at 3 sigma, at both currents,
-       0.35 to 0.45 V and every corner. It reads 8.6 to 16.0%, from the 1:1 NMOS mirrors of 1.29 by 2 um
-       fingers. Three larger sets of sources met it but moved increment_up out of its limit, so none is
-       in the cells (see the design note on up/down mismatch over mismatch samples).
+       0.35 to 0.45 V and every corner. See P2 for its state.
      - pump_mismatch_3sigma (CI), unmet and listed in signoff/pending.
    * - D1
      - moderate
@@ -187,12 +186,9 @@ signoff/azlf.toml`` runs it at every landing.
        sit at their rails, and at enable their decoupling capacitors share charge with the reference
        line, so the pump needs about 0.5 us to reach its current. A 100 ns UP pulse at TRACK entry moved
        vctrl by 0.59 mV instead of 33 mV (slow corner, 0.6 V held).
-     - Not fixed in the circuit. A split enable was built with larger pump sources and left out with them
-       (see the design note on the first pulse after enable). The README requires that ready low holds
-       the phase detector in reset, so its first comparison comes one cycle after the pump is enabled.
-     - The reviewer's wake run with a pulse at TRACK entry, by hand. sequencer_bench (CI) checks that
-       ready never rises before pump_en, which the README's order relies on. No row covers the first pulse
-       on transistors, because the PFD lies outside the IP.
+     - Fixed with P1 and P3: the gate lines stay live and pump_en gates only the switch decode.
+     - The project's row first_pulse (CI, see P3). sequencer_bench (CI) checks that ready never rises
+       before pump_en.
    * - D2
      - minor
      - A reset in TRACK moves hold, sr_on and pump_on together, and S_b closed for 0.27 ns while S_r was
@@ -202,7 +198,7 @@ signoff/azlf.toml`` runs it at every landing.
    * - D3
      - minor
      - The drift margin at the fast corner was thin: 2.5 mV/ms with C_az at 5 pF allowed 118 us of TRACK.
-     - C_az of 8 pF and S_az of 1.2 um give 1.6 mV/ms and 190 us.
+     - C_az of 8 pF and S_az of 1.2 um give 1.6 mV/ms and 180 us.
      - drift_rate (CI).
    * - E1
      - serious
@@ -223,3 +219,91 @@ signoff/azlf.toml`` runs it at every landing.
      - The kill register of E1 removes the short high level. A fall with sleep just after a rise remains,
        because sleep must cut the pump at once, and it is now always in step with the reference.
      - sequencer_bench (CI) exempts only falls with sleep from the one-cycle minimum.
+   * - P1
+     - serious
+     - At TRACK entry the pump's enable moved vctrl by -0.30 to -0.33 mV, after the wake read, and the wake
+       testbench ended 10 ns into TRACK to avoid a numerical stop at that edge.
+     - The gate lines stay live and pump_en gates only the switch decode, so the enable moves no line. The
+       wake testbench runs 9 us into TRACK at every corner, level and sample. The stop came from the
+       clamped lines' charge sharing at the enable and is gone with them (see the design note on the wake
+       testbench's reference node).
+     - The project's row enable_step (CI): met at typical and slow (at most 0.044 mV), missed at the fast
+       corner (-0.44 to -0.46 mV), where the leakage into x (the pump's PMOS junctions on out and the
+       gate of the S_x dummy) flows through R_z once S_b opens. Listed in signoff/pending.
+   * - P2
+     - serious
+     - pump_mismatch_3sigma read 16% against 3%: the UP current passed three mirrors of single small
+       fingers and the DN current two.
+     - The sink fingers mirror the ibias diode directly, the DN path passes one NMOS crossing of eight
+       fingers and one PMOS mirror, and every finger is its own instance. The sigma of one finger pair
+       was measured over samples first. Sources large enough for 1% of sigma hand so much channel charge
+       to out that the pulse rows fail (N1), so the sink fingers stay small.
+     - pump_mismatch_3sigma (CI): 11.3% at slow, 4 uA, unmet after five recorded attempts (see the design
+       note on up/down mismatch over mismatch samples). Listed in signoff/pending.
+   * - P3
+     - serious
+     - The first pulse after enable carried 2% of its charge.
+     - As P1.
+     - The project's row first_pulse (CI): a 100 ns UP pulse one reference cycle after the enable, -1.0 to
+       +1.2% at both currents and every corner.
+   * - P4
+     - moderate
+     - The inner node of each PMOS leg kept charge from one pulse to the next, so the later pulses of a train
+       carried up to 7% more than the first, and increment_down missed at a crossing.
+     - Every inner node of a leg is parked between pulses: the mid nodes on out, the sink tails on their
+       mid nodes, the source tails on vss (see the design note on pulses of a train).
+     - The project's rows pump_memory_up and pump_memory_down (CI, at most 0.02%), pump_charge_up and
+       pump_charge_down with the first and fourth pulse (CI), increments at the five crossings (make
+       crossings, see doc/crossings.rst).
+   * - P5
+     - moderate
+     - With 500 us of HOLD at the fast corner the wake step reads 1.22 mV. The datasheet gives no longest
+       hold.
+     - Not in this change. It belongs to the drawing of the held island's switches.
+     - None yet.
+   * - P6
+     - minor
+     - The README's opening gave C_az as 5 pF.
+     - Corrected to 8 pF.
+     - Reading of the README.
+   * - P7
+     - serious
+     - In lock the sink path turned on about 1.3 ns later than the source path, and the loop walked back to
+       that offset after every wake.
+     - The memory of P4 was the cause of that sign. With every node parked, the UP side is long by the
+       charge that a sink tail and finger hand to out, about I times 1.3 ns at every corner. Five designs
+       are recorded in the design note on the UP and DN timing offset.
+     - The project's row pump_offset (CI): 1.25 to 1.59 ns, unmet. Listed in signoff/pending.
+   * - N1
+     - serious
+     - Matched sources large enough for 1% of sigma hand so much channel charge to out that the increment
+       rows fail.
+     - The inner nodes got defined levels first. The channel charge that a sink finger leaves in out at every
+       pulse still grows with its area: with 10.3 um2 fingers pump_offset read 2.4 to 3.4 ns and the 100 ns
+       pulse at 16 uA sagged by 7%, so the sink fingers stay at 2.6 um2.
+     - pump_mismatch_3sigma, increments, pump_charge and pump_offset (CI); the crossings.
+   * - N2
+     - serious
+     - An rsel switch that is on leaks its gate current into the held island: 1.24 mV of droop with rsel = 1
+       at 85 C, fast corner.
+     - The rsel switch's gate is rsel AND sr, so it opens with S_r at hold entry and closes with S_r in
+       WAKE (see the design note on the rsel switch in HOLD).
+     - The project's rows hold_droop_rsel1 (CI, 0.10 mV at most) and wake_step_rsel1 (CI, 0.48 mV at
+       most).
+   * - N3
+     - serious
+     - A larger input pair for lower noise multiplies the drift.
+     - Not in this change; it belongs to the noise work.
+     - drift_rate (CI).
+   * - N4
+     - serious
+     - A re-zero pass that drops ready would restart the divider on an arbitrary oscillator edge.
+     - Not in this change; it belongs to the re-zero mode.
+     - None yet.
+   * - N5
+     - serious
+     - Once the pump and the switches are drawn, patches that edit only their SPICE cells no longer reach the
+       rows.
+     - Not in this change; the pump is still simulated from its schematic, and its planted fault edits the
+       cell only.
+     - The faults check of signoff/azlf.toml (CI) still catches the pump fault.

@@ -6,9 +6,9 @@ model in model/wake.py splits it into the terms below, each from block simulatio
 at the same corner on the same netlists as the sign-off: the extracted op-amp core and the schematics of the
 other cells. The transistor figure beside each row is the whole circuit with its sequencer (the wake
 testbench, nominal, no mismatch), run by the same command. Both come from ``make budget``, which runs
-``signoff sim signoff/azlf.toml model`` at each corner. The table below was made before the pump's PMOS
-compensation was lowered from 5 to 4.5 fF a finger. The pump is off through HOLD and WAKE, and the
-sign-off run after the change gives the same typical figures.
+``signoff sim signoff/azlf.toml model`` at each corner. The table below comes from one ``make budget``
+run on 2026-12-21 (11:37 UTC) on the circuits of this release, with the pump's parked inner nodes and the
+sequencer co-simulated on Verilator.
 
 How the terms arise
 -------------------
@@ -41,6 +41,8 @@ Droop
 
 Pump leakage
   Leakage into x over WAKE from the disabled pump and the off switches, which the loop moves onto vctrl.
+  The pump's PMOS mid nodes are parked on out, so their junction leakage reaches x at 85 C, about 73 uV at
+  the fast corner.
 
 Drift
   Leakage into n moves x while the loop tracks. It acts for 25 us between the first wake of the testbench
@@ -67,7 +69,7 @@ driven, and it dominates at 0.8 V. The residual offset and the drift stay betwee
 corner. Droop and the pump's leakage grow at the fast corner and 85 C and partly cancel. Every term lies
 far inside the specification's 2 mV.
 
-The model is within 0.03 mV of the transistors at typical and fast, and 0.05 mV below them at the slow
+The model is within 0.03 mV of the transistors at typical and fast, and 0.045 mV below them at the slow
 corner with 0.8 V held, where S_t and S_r conduct least. That remainder grows with the held level and is
 not explained yet.
 

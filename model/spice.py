@@ -63,13 +63,14 @@ def localize(body, folder):
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sources = re.findall(r'sim_args=\["([^"]+)"\]', body)
-    for index, source in enumerate(dict.fromkeys(sources)):
+    sources = re.findall(r'(?:sim_args=\[|simulation=)"([^"]+)"', body)
+    sources = [source for source in dict.fromkeys(sources) if "/" in source]
+    for index, source in enumerate(sources):
         if not pathlib.Path(source).is_file():
             raise SimulationError(f"the co-simulation {source} does not exist: run make rtl")
-        local = f"cosim{index}.vvp"
+        local = f"cosim{index}{pathlib.Path(source).suffix.lower()}"
         shutil.copyfile(source, folder / local)
-        body = body.replace(f'sim_args=["{source}"]', f'sim_args=["./{local}"]')
+        body = body.replace(f'"{source}"', f'"./{local}"')
     return body
 
 

@@ -176,3 +176,19 @@ def test_cosimulation_is_copied_under_a_lower_case_name(tmp_path):
     assert (tmp_path / "run" / "cosim0.vvp").read_text() == "vvp"
     with pytest.raises(spice.SimulationError):
         spice.localize('sim_args=["/nowhere/seq.vvp"]', tmp_path / "run")
+
+
+def test_cosimulation_library_is_copied_under_a_lower_case_name(tmp_path):
+    print("checking the co-simulation library copy")
+    source = tmp_path / "Build" / "Seq_VL.so"
+    source.parent.mkdir()
+    source.write_text("library")
+    body = f'aseq [a] [b] m\n.model m d_cosim simulation="{source}" delay=10p\n'
+    local = spice.localize(body, tmp_path / "run")
+    assert 'simulation="./cosim0.so"' in local
+    assert str(source) not in local
+    assert (tmp_path / "run" / "cosim0.so").read_text() == "library"
+    with pytest.raises(spice.SimulationError):
+        spice.localize('.model m d_cosim simulation="/nowhere/seq.so"', tmp_path / "run")
+    assert spice.localize('.model m d_cosim simulation="ivlng"', tmp_path / "run") == '.model m d_cosim simulation="ivlng"'
+

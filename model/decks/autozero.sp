@@ -17,7 +17,7 @@ xbpump pump_on pump_on_src vdig 0 sg13g2_buf_1
 
 * op-amp, switches and the nodes around them
 .include gates.spice
-xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
+xbias vdd 0 ibias iop ipp ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref az az_b sx sx_b st st_b lf_autozero
 xwn n 0 cparasitic c=5f

@@ -20,7 +20,7 @@ vrsel rsel 0 0
 
 * op-amp, switches and filter as in lf_core, without the pump
 .include gates.spice
-xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
+xbias vdd 0 ibias iop ipp ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref az az_b sx sx_b st st_b lf_autozero
 xfilt vdd 0 x t tp rsel sr sr_b byp byp_b lf_filter

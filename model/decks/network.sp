@@ -13,8 +13,8 @@ von on 0 {vdd}
 voff off 0 0
 
 * WAKE copy with the pump disabled: x, t, the C_I island and n each on a source
-xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
-xpump vdd 0 wx off off off off ipp ipn ncas pcas lf_pump
+xbias vdd 0 ibias iop ipp ncas pcas lf_bias
+xpump vdd 0 wx off off off off ibias ipp ncas pcas lf_pump
 xaz_w vdd 0 wx wn wvout wt vref off on off on on off lf_autozero
 xfilt_w vdd 0 wx wt wtp rsel off on off on lf_filter
 cosc_w wt 0 0.5p

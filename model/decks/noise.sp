@@ -11,7 +11,7 @@ rref vref_src vref 200
 von on 0 {vdd}
 voff off 0 0
 
-xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
+xbias vdd 0 ibias iop ipp ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref on off on off off on lf_autozero
 xwn n 0 cparasitic c=5f

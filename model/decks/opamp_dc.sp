@@ -5,14 +5,14 @@ op-amp input error against output level
 vdd vdd 0 {vdd}
 iref vdd ibias 2u
 vref vref 0 {reference}
-xbias vdd 0 ibias iop ipp ipn ncas pcas lf_bias
+xbias vdd 0 ibias iop ipp ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
 xwout vout 0 cparasitic c=10f
 vshift vout n 0
 
 * AC copy for the gate capacitance of n
 * A 1 TH inductor closes unity feedback at DC only, and a 1 F capacitor drives n at 10 kHz.
-xbias_c vdd 0 ibias_c iop_c ipp_c ipn_c ncas_c pcas_c lf_bias
+xbias_c vdd 0 ibias_c iop_c ipp_c ncas_c pcas_c lf_bias
 icopy vdd ibias_c 2u
 xamp_c vdd 0 vref n_c vout_c iop_c lf_opamp_core
 xwout_c vout_c 0 cparasitic c=10f

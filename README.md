@@ -1,11 +1,11 @@
 # Auto-zeroed loop filter for IHP SG13G2
 
-This IP is the charge pump and active loop filter of a duty-cycled clock multiplier on IHP SG13G2. The multiplier locks to a 160 kHz reference and then sleeps while the filter holds its control voltage (vctrl) on a 30 pF integrating capacitor. During hold the op-amp is placed in unity feedback and stores its offset on a 5 pF input capacitor, so that the summing node returns to the reference within a fraction of a millivolt when the loop closes again. The figure that matters is the wake step: vctrl one reference cycle after the loop closes, minus its value when hold began. Every device is sg13_lv at 1.08 to 1.32 V and -40 to 85 C, and a small SystemVerilog sequencer places the phases against the reference clock.
+This IP is the charge pump and active loop filter of a duty-cycled clock multiplier on IHP SG13G2. The multiplier locks to a 160 kHz reference and then sleeps while the filter holds its control voltage (vctrl) on a 30 pF integrating capacitor. During hold the op-amp is placed in unity feedback and stores its offset on an 8 pF input capacitor, so that the summing node returns to the reference within a fraction of a millivolt when the loop closes again. The figure that matters is the wake step: vctrl one reference cycle after the loop closes, minus its value when hold began. Every device is sg13_lv at 1.08 to 1.32 V and -40 to 85 C, and a small SystemVerilog sequencer places the phases against the reference clock.
 
 ```
  ibias -> [lf_bias] ==bias==> [lf_pump] <- up, dn, isel, pump_en
                                   |
-                                  x ---[S_x]--- vref          (3 pF to vss on x)
+                                  x ---[S_x]--- vref          (3.5 pF to vss on x)
                                   |
                +------------------+--------------------------+
                |                  |                +--[S_b]-150k--+
@@ -23,30 +23,30 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (04:35 UTC, on the circuits, benches and model of the commit that lowered the pump's PMOS compensation). The sequencer's rows come from `signoff sim signoff/azlf.toml sequencer` and `flow` after the sequencer's last change, which gave ready and the pump enable one register; the wake step of that RTL at typical, 0.6 V, is unchanged at 0.0811 mV. The run covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (started 11:09 UTC, on the circuits, benches and model of this commit, with the sequencer co-simulated on Verilator). It covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.081 mV | (typical only) | extracted core | met |
-| function | the same at every corner | within 2 mV | 0.081 mV | 0.148 mV, fast | extracted core | met |
-| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 0.189 mV at 0.8 V | 0.244 mV, fast, 0.8 V | extracted core | met |
-| wake_step_stretch | the same | within 1 mV (stretch) | 0.189 mV | 0.244 mV | extracted core | met |
-| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -6.7 to 5.1 mV | -6.8 to 5.2 mV, slow | extracted core | reported |
+| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.085 mV | (typical only) | extracted core | met |
+| function | the same at every corner | within 2 mV | 0.085 mV | 0.125 mV, fast | extracted core | met |
+| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 0.194 mV at 0.8 V | 0.226 mV, fast, 0.8 V | extracted core | met |
+| wake_step_stretch | the same | within 1 mV (stretch) | 0.194 mV | 0.226 mV | extracted core | met |
+| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -8.7 to 9.2 mV | -8.9 to 9.4 mV, slow | extracted core | reported |
 | offset_after_autozero | x minus vref in TRACK, 3 sigma | reported | 0.15 to 0.18 mV | 0.25 mV, fast | extracted core | reported |
 | hold_droop | change of t' over 50 us of HOLD, fast corner | within 0.5 mV | (fast only) | 0.10 mV at 0.4 V | extracted core | met |
-| opamp_gain | op-amp DC gain in the loop | at least 66 dB | 82.1 dB | 79.5 dB, slow, 0.8 V | extracted core | met |
-| opamp_phase_margin | loop margin in TRACK, WAKE and with S_b closed | at least 55 deg | 67.7 deg | 64.7 deg, fast | extracted core | met |
-| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 67.3 deg | 61.3 deg, fast | extracted core | met |
-| pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.03 to 0.16% | 0.44%, fast | schematic | met |
-| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 2.7% (isel 0), 1.1% (isel 1) | 3.9%, fast, isel 0 | extracted core | met |
-| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 2.1% (isel 0), 4.0% (isel 1) | 4.0%, typical, isel 1 | extracted core | met |
-| supply_current | supply current while tracking | at most 200 uA | 46.8 uA | (typical only) | extracted core | met |
-| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 42.0 nV/rtHz | 47.2 nV/rtHz, fast | extracted core | missed, gates nothing |
-| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.005 to -0.022 mV | (typical only) | model against extracted core | met |
+| opamp_gain | op-amp DC gain in the loop | at least 66 dB | 82.1 dB | 79.4 dB, slow, 0.8 V | extracted core | met |
+| opamp_phase_margin | loop margin in TRACK, WAKE and with S_b closed | at least 55 deg | 65.9 deg | 63.0 deg, fast | extracted core | met |
+| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 67.3 deg | 61.5 deg, fast | extracted core | met |
+| pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.35 to -0.65% | -1.58%, fast | schematic | met |
+| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 1.6% (isel 0), 3.1% (isel 1) | 4.5%, fast, isel 1 | extracted core | met |
+| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 1.3% (isel 0), -1.7% (isel 1) | 4.8%, fast, isel 0 | extracted core | met |
+| supply_current | supply current while tracking | at most 200 uA | 57.0 uA | (typical only) | extracted core | met |
+| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 41.4 nV/rtHz | 46.4 nV/rtHz, fast | extracted core | missed, gates nothing |
+| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.010 to -0.020 mV | (typical only) | model against extracted core | met |
 | sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | 0, 0 | (no corner) | RTL | met |
-| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.293 ns slow, 0.124 ns fast (hold) | routed layout | met |
+| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.294 ns slow, 0.124 ns fast (hold) | routed layout | met |
 
-`signoff run signoff/opamp_core.toml` judges the drawn core alone. In the CI run of commit 6828eda it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must.
+`signoff run signoff/opamp_core.toml` judges the drawn core alone. In the CI run of commit 6828eda it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must. The core did not change here.
 
 The project adds rows of its own for the budgets of the architecture, from the same run:
 
@@ -56,13 +56,19 @@ The project adds rows of its own for the budgets of the architecture, from the s
 | phases_reset_bypass | S_b gate while a reset hits TRACK | at most 0.2 V | 0.1 mV | 0.1 mV | schematic | met |
 | switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 1.9, 3.4 kOhm | 3.4, 5.5 kOhm, slow | schematic | met |
 | switch_ron_t | on-resistance of S_t over 0.4 to 0.8 V | at most 20 kOhm | 6.7 kOhm | 16.7 kOhm, slow | schematic | met |
-| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.55 mV/ms | 1.58 mV/ms, fast | extracted core | met |
-| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -12.9 to 13.4% | 16.0%, slow, isel 0 | schematic | missed, pending |
-| pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | under 1 pA | 100 pA, fast | schematic | met |
-| pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | about 1 pA | 102 pA, fast | schematic | met |
-| pump_charge_up, pump_charge_down | charge of one 0.4 pC pulse into a held output | within 5% | up to 1.8%, down to -4.0% | 2.5% fast (UP); -4.0% typical, isel 1 (DN) | schematic | met |
+| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.55 mV/ms | 1.59 mV/ms, fast | extracted core | met |
+| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -8.4 to 9.4% | 11.3%, slow, isel 0 | schematic | missed, pending |
+| pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | 3 to 8 pA | 264 pA, fast | schematic | met |
+| pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | 3 to 8 pA | 264 pA, fast | schematic | met |
+| pump_charge_up, pump_charge_down | charge of the first and fourth 0.4 pC pulse of a train into a held output | within 5% | 0.5 to 2.4%, -2.9 to 0.1% | 3.3% fast (UP), -3.7% slow (DN) | schematic | met |
+| pump_memory_up, pump_memory_down | fourth pulse of a train minus the first, over I t | within 1% | within 0.02% | within 0.02% | schematic | met |
+| pump_offset | net charge of simultaneous 2 ns UP and DN pulses over I, first and fourth pair | within 0.2 ns | 1.34 to 1.46 ns | 1.59 ns, fast | schematic | missed, pending |
+| first_pulse | 100 ns UP pulse one cycle after the enable against I t | within 5% | -0.8 to 0.7% | 1.2%, fast | schematic | met |
+| enable_step | vctrl 9 us into TRACK minus the wake read, up and dn low | within 0.1 mV | -0.03 to -0.04 mV | -0.46 mV, fast, 0.8 V | extracted core | missed, pending |
+| hold_droop_rsel1 | hold_droop with rsel = 1 | within 0.5 mV | (fast only) | 0.10 mV at 0.4 V | extracted core | met |
+| wake_step_rsel1 | wake step with rsel = 1, no mismatch | within 2 mV | 0.43 mV at 0.8 V | 0.48 mV, fast, 0.8 V | extracted core | met |
 
-One wake run takes 41 to 49 s of one core (`signoff sim` of the wake bench at each corner). The spec group of this sign-off run took 1,007 s on 8 cores, and its three planted faults are each caught: a pump leg one unit short, C_az drawn 7.3 um square instead of 73 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Every row that is missed stands in signoff/pending, which CI prints.
+One wake run takes 47 to 70 s of one core, depending on the load of the machine. The spec group of this sign-off run took 1,486 s on 8 cores, and its three planted faults are each caught: a pump leg one unit short, C_az drawn 7.3 um square instead of 73 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Every row that is missed stands in signoff/pending, which CI prints.
 
 ## Model
 
@@ -70,11 +76,11 @@ model/wake.py gives the wake step as the sum of its causes, from block simulatio
 
 | Corner | Model at 0.4, 0.6, 0.8 V | Transistors at 0.4, 0.6, 0.8 V | Noise, 3 sigma (estimate) |
 |---|---|---|---|
-| typ_1p20V_25C | -0.001, 0.071, 0.163 mV | 0.004, 0.081, 0.185 mV | 0.52 mV |
-| slow_1p08V_m40C | 0.017, 0.047, 0.095 mV | 0.019, 0.076, 0.147 mV | 0.44 mV |
-| fast_1p32V_85C | 0.079, 0.156, 0.252 mV | 0.076, 0.148, 0.239 mV | 0.60 mV |
+| typ_1p20V_25C | -0.002, 0.073, 0.169 mV | 0.007, 0.085, 0.189 mV | 0.52 mV |
+| slow_1p08V_m40C | 0.017, 0.050, 0.098 mV | 0.022, 0.076, 0.143 mV | 0.44 mV |
+| fast_1p32V_85C | 0.049, 0.131, 0.233 mV | 0.052, 0.125, 0.216 mV | 0.60 mV |
 
-Both columns come from one `make budget` run, made before the pump's PMOS compensation was lowered. That change moves neither, and the sign-off run above gives the same typical figures to 0.1 uV. The transistor figures are nominal, without mismatch. The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
+Both columns come from one `make budget` run on the circuits of this release (2026-12-21, 11:37 UTC). The transistor figures are nominal, without mismatch. The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
 
 model/loop_margin.py gives the phase and gain margins of the sampled multiplier loop for the four pairings of isel and rsel, with R_z, C_I and C_p measured at res and cap wcs, typ and bcs. The datasheet (doc/datasheet.rst) tabulates them, with the main curves that doc/plots.py draws from a sign-off run.
 
@@ -85,8 +91,9 @@ The project needs these tools on the path. The machine image provides them, and 
 | Tool | Use |
 |---|---|
 | `signoff` | The project's sign-off. It runs every bench at every corner and judges each row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
-| ngspice 45 with d_cosim | Benches, with the sequencer co-simulated on Icarus |
-| Icarus Verilog 13 | The sequencer, compiled for d_cosim, and its self-checking testbench |
+| ngspice 45 with d_cosim | Benches, with the sequencer co-simulated on Verilator |
+| Verilator 5 | The sequencer, compiled for d_cosim by `ngspice vlnggen` (`make rtl`) |
+| Icarus Verilog 13 | The sequencer's self-checking testbench and reset test |
 | OpenROAD-flow-scripts in `$FLOW_HOME` | The kit's stock flow for the sequencer, at the slow and fast corners |
 | Python 3 with pytest and numpy | Sizing from the gm/ID tables, the model, and the project's own tests; `.ci/run` installs pytest and numpy from Debian when they are missing |
 | matplotlib for Python 3 | The datasheet's curves (`make plots`), outside CI; Debian's python3-matplotlib |
@@ -126,7 +133,7 @@ The block measures 89.2 by 42.0 um (3,746 um2), and the 2.5 pF Miller capacitor 
 | vref | input | 0.40 V | op-amp non-inverting input and hold clamp |
 | up, dn | input | CMOS | phase-detector pulses; up raises vctrl |
 | isel | input | CMOS | pump current: 0 gives 4 uA, 1 gives 16 uA |
-| rsel | input | CMOS | zero resistor: 0 gives 1.3 MOhm, 1 gives 0.65 MOhm |
+| rsel | input | CMOS | zero resistor: 0 gives 1.3 MOhm, 1 gives 0.65 MOhm; the shorting switch is open whenever S_r is |
 | clk_ref | input | CMOS, 160 kHz | sequencer clock |
 | rst_n | input | CMOS | asynchronous reset into HOLD, on a falling edge |
 | sleep | input | CMOS | hold request, synchronised in the sequencer |
@@ -154,21 +161,23 @@ The proportional step I R_z exceeds the output range for a pulse longer than 200
 
 The filter places these requirements on the multiplier around it:
 
-- ready low must hold the phase detector and the feedback divider in reset, and its rise releases both. Otherwise TRACK enables the pump onto a phase-detector pulse that has grown through the whole hold. The pump also needs about 0.5 us after it is enabled to reach its current, which this order leaves it, because the first comparison then comes one reference cycle after TRACK begins.
+- ready low must hold the phase detector and the feedback divider in reset, and its rise releases both. Otherwise TRACK enables the pump onto a phase-detector pulse that has grown through the whole hold. The first comparison then comes one reference cycle after TRACK begins, and the row first_pulse shows that this pulse carries its full charge.
 - clk_ref must run until the sequencer has reached HOLD, two to four cycles after sleep rises. A reference that stops earlier leaves C_I connected to the disabled pump.
 - Leakage into the op-amp input moves the stored offset while the loop tracks, and the drift appears whole in the next wake step. Keep each stretch of TRACK within the lengths below, which hold the drift within 0.3 mV (the drift testbench in the sign-off run of the Results, extracted op-amp core, any held level). A longer stretch needs a short pass through HOLD to re-zero.
 
 | Corner | Drift | Longest TRACK for 0.3 mV |
 |---|---|---|
-| typ_1p20V_25C | 0.55 mV/ms | 550 us |
+| typ_1p20V_25C | 0.55 mV/ms | 540 us |
 | slow_1p08V_m40C | 0.20 mV/ms | 1,500 us |
-| fast_1p32V_85C | 1.58 mV/ms | 190 us |
+| fast_1p32V_85C | 1.59 mV/ms | 180 us |
 
 ## Design choices
 
-Every resistor is rppd and every capacitor is cap_cmim. The filter network of C_I (30 pF), C_p (2 pF) and the 3 pF from x to vss takes 35 pF of the 40 pF that the specification allows it. C_az (8 pF), the 2.5 pF Miller capacitor of the op-amp and the pump's decoupling and compensation capacitors (about 8 pF) lie outside that bound. C_az is as large as the auto-zero loop's phase margin allows, because leakage into n moves the stored offset at I / C_az while the loop tracks.
+Every resistor is rppd and every capacitor is cap_cmim. The filter network of C_I (30 pF), C_p (2 pF) and the 3.5 pF from x to vss takes 35.5 pF of the 40 pF that the specification allows it. C_az (8 pF), the 2.5 pF Miller capacitor of the op-amp and the pump's decoupling and compensation capacitors (15.5 pF) lie outside that bound. C_az is as large as the auto-zero loop's phase margin allows, because leakage into n moves the stored offset at I / C_az while the loop tracks.
 
-S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S_t leaves on t when it opens at hold entry stays on C_p through HOLD and returns at wake, so its channel is as short as the slow corner allows for 20 kOhm over 0.4 to 0.8 V. A minimum-length gate would not conduct in the middle of that range at the slow corner. S_b and its 150 kOhm resistor let t and C_I share what remains before the read, and the resistor keeps a zero in the loop while S_b is closed. The rsel switch keeps L = 1 um. S_az and S_x are NMOS at 0.40 V, and S_az has no dummy on n, because a dummy held on through TRACK leaks gate current into C_az.
+S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S_t leaves on t when it opens at hold entry stays on C_p through HOLD and returns at wake, so its channel is as short as the slow corner allows for 20 kOhm over 0.4 to 0.8 V. A minimum-length gate would not conduct in the middle of that range at the slow corner. S_b and its 150 kOhm resistor let t and C_I share what remains before the read, and the resistor keeps a zero in the loop while S_b is closed. The rsel switch keeps L = 1 um, and it opens with S_r at hold entry and closes with S_r in WAKE, because with both ends on the held island its gate would leak into the island. S_az and S_x are NMOS at 0.40 V, and S_az has no dummy on n, because a dummy held on through TRACK leaks gate current into C_az.
+
+The pump switches its current sources at their sources, and every inner node of a leg sits at a defined level between pulses, so that each pulse of a train starts alike. The node between a source and its cascode is parked on out, so that the charge a pulse takes from it returns to out when the pulse ends. A sink tail rests on that node, because the sink source, whose gate lies 40 to 140 mV below out, is only off with no voltage across it. A source tail rests on vss, far below its gate, so that its PMOS junctions face no node on out. The gate lines stay live while pump_en is low, and pump_en gates only the switch decode, so the enable moves no bias line. The sink fingers mirror the ibias diode directly, and the DN current passes one NMOS crossing and one PMOS mirror. The sink fingers are small (1.29 by 2 um), because the channel charge of a sink finger ends in out at every pulse, so the random mismatch of UP against DN stays above its own row (see Results).
 
 ## Repository
 

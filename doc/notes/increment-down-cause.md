@@ -84,3 +84,7 @@ Lowering the PMOS compensation from 5 to 4.5 fF a finger (xsource_unit_compensat
 Both rows keep about 1% of margin at typical. The UP rows move by less than 0.01%. Pump mismatch and leakage, supply current, op-amp gain and phase margin do not move, and the wake step at 0.8 V stays at 0.185 mV (typical) and 0.239 mV (fast). The filter's MIM is unchanged at 35 pF.
 
 At the crossing sf, 1.20 V, 25 C, increment_down falls from 6.4% to 4.9% with isel = 1 and is met. At ff, 1.32 V, 85 C with wcs capacitors it improves from 8.1% to 6.5% and still misses. There the pump itself delivers +5.8% on DN and +3.2% on UP, because the MIM compensation follows the capacitor corner while the channel charge does not.
+
+## Later change
+
+The memory of the mid nodes is gone, because every inner node of the pump now sits at a defined level between pulses (see Charge pump: pulses of a train that differ from the first). The first and later pulses of a train agree within 0.05%, and the compensation is set for all of them at once. The capacitance that the testbench reads is unchanged.

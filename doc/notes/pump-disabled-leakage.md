@@ -20,3 +20,7 @@ Gating the switches with the enables as well did not help enough. The tail node 
 The net disabled current is now about 100 pA sourced into out at the fast corner, and about 1 pA or less at the typical and slow corners. The source parking devices carry no current while the pump is enabled. Note that the leakage of a parked sink switch runs from vdd to vss, so it shows up in the supply current, not at out.
 
 The sink parking has since moved. Each sink switch is now a stacked pair, and the park device holds the foot between the two halves at vdd whenever the switch is off, enabled or not (see Charge pump: leakage while enabled and idle). A disabled sink leg still has its gate at vss and no leaky switch below its tail, so the disabled figures are unchanged.
+
+## Gate lines no longer clamped
+
+The gate clamps were removed when the pump's inner nodes got defined levels between pulses (see Charge pump: pulses of a train that differ from the first). With pump_en low every switch is off through the decode, and each leg rests exactly as it does between pulses, so the disabled current equals the idle current. The source mid nodes are parked on out and the source tails on vss in both states.

@@ -66,3 +66,7 @@ Charge error of the pump_charge testbench in percent, over out = 0.35, 0.40 and 
 The DN figures at the fast corner improved because the DN integration window no longer collects 1.5 us of idle leakage.
 
 The DC figures of the pump testbench are unchanged. Mismatch stays between -0.14% and +0.44%, the disabled leakage at most 100 pA, and the sink output resistance at 16 uA at typical is 2.0, 3.5 and 4.0 MOhm at 0.30, 0.40 and 0.50 V. Note that at the fast corner the sink output resistance is only 0.73 MOhm at 0.30 V, both before and after this change, and 2.7 and 3.1 MOhm at 0.40 and 0.50 V.
+
+## Later change
+
+The sink tails now rest on their mid nodes and the mid nodes on out, so the sink source has no Vds between pulses. The stacked switches and their foot parks stay, with minimum-length halves. The PMOS mid nodes are parked on out too, and the gate and junction leakage of the PMOS devices on them, mostly at the cascode drains, is what remains at out: 190 to 260 pA at the fast corner, larger than before, because a floating mid node used to rise until its leakage fell. The PMOS cascodes are 0.5 um long to keep that small.

@@ -33,6 +33,17 @@ Three larger sets of matched sources were tried. Each kept W/L, and so Vgs and t
 
 A larger switched source hands more channel charge to out at each edge, and its gate line recovers with the gm of the reference diode, so the charge per pulse moves with the corner in a way that one set of compensation capacitors cannot cancel. The increment testbench also collects the slow relaxation of the tail and mid nodes after each pulse, which the short window of pump_charge leaves out.
 
+## Attempts with the inner nodes parked
+
+Once every inner node of a leg had a defined level between pulses (see Charge pump: pulses of a train that differ from the first), the mirrors were rebuilt for fewer terms. The sink fingers take their gate from the ibias diode itself, so the UP current passes one mirror. The DN current passes one NMOS crossing of eight fingers in lf_bias into a PMOS reference of eight fingers, and one PMOS mirror. Every finger is its own instance, and each reference carries the pump's switch pair as a replica. The spread of one mirror copy was measured first, with thirty copies of one diode in one run at the slow corner: 3.6% for a 1.29 by 2 um NMOS finger at gm/ID 15, 2.0% at four times the area, 1.1% at sixteen times, and 0.94% for a 4.61 by 2 um PMOS finger, which follows Pelgrom's law within 10%.
+
+| Attempt | Sink finger | Source finger | 3 sigma of mismatch_pct, worst | Outcome |
+|---|---|---|---|---|
+| 4 | 2.58 by 4 um | 1.37 by 2 um | 6.1% over 40 samples (sigma 2.0%), slow, 4 uA | the sink fingers' channel charge made pump_offset 2.4 to 3.4 ns and sagged a 100 ns pulse at 16 uA by 7%, a met row's miss |
+| 5 (cells) | 1.29 by 2 um | 1.37 by 2 um | 11.3% over the row's ten samples, slow, 4 uA | kept, because every pulse row holds |
+
+The sink finger sets the spread, because it runs at gm/ID 12 to 15 to fit the stack into 0.30 V, and its area cannot grow without its channel charge growing with it. That charge leaves the finger at the end of every pulse and ends in out.
+
 ## Status
 
-None of the attempts is in the cells, because attempt 3 turns increment_up, a met row, into a miss. The row stays unmet at 8.6 to 16.0% (mean plus and minus 3 sigma). A closing design needs either a lower gm/ID in the matched sources, so that less area gives the same match, or a defined, fast relaxation of the tail and mid nodes after each pulse, so that larger sources no longer move the increment.
+The row stays unmet at 11.3% (attempt 5). A closing design needs matched current sources that are not switched, so that their area costs no pulse charge, which a source-switched pump does not allow, or a trim.
