@@ -10,8 +10,8 @@
 * tail rests on vss, where the PMOS source is far off and its junction and gate leakage stays out of out.
 
 * source reference, drained 16 uA by ipp
-* Eight fingers against eight npp fingers in lf_bias, so that the crossing from NMOS to PMOS adds half
-* the spread of one finger pair.
+* Eight fingers against eight npp fingers in lf_bias, so that the crossing from NMOS to PMOS adds about
+* a third of the spread of one finger.
 xsource_ref_cascode ipp pcas source_ref_mid vdd sg13_lv_pmos w=1.05u l=0.5u as=0.1785p ad=0.357p ps=1.39u pd=2.78u m=8 ; gm/ID 11.6 at 0.5 um, the least gate and drain at out
 xsource_ref_source1 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u ; gm/ID 7.4, a high overdrive matches well in little area
 xsource_ref_source2 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u
