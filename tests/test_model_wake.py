@@ -165,30 +165,25 @@ def test_inline_missing_include_fails(tmp_path):
         spice.inline(deck, set())
 
 
-def test_cosimulation_is_copied_under_a_lower_case_name(tmp_path):
-    print("checking the co-simulation copy")
-    source = tmp_path / "Build" / "Seq.vvp"
+@pytest.mark.parametrize("name, card, local", [
+    ("Seq.vvp", 'simulation="ivlng" sim_args=["{}"]', 'sim_args=["./cosim0.vvp"]'),
+    ("Seq_VL.so", 'simulation="{}" delay=10p', 'simulation="./cosim0.so"'),
+])
+def test_cosimulation_is_copied_under_a_lower_case_name(tmp_path, name, card, local):
+    print(f"checking the co-simulation copy of {name}")
+    source = tmp_path / "Build" / name
     source.parent.mkdir()
-    source.write_text("vvp")
-    body = f'aseq [a] [b] m\n.model m d_cosim simulation="ivlng" sim_args=["{source}"]\n'
-    local = spice.localize(body, tmp_path / "run")
-    assert 'sim_args=["./cosim0.vvp"]' in local
-    assert (tmp_path / "run" / "cosim0.vvp").read_text() == "vvp"
+    source.write_text("compiled")
+    body = f"aseq [a] [b] m\n.model m d_cosim {card.format(source)}\n"
+    copied = spice.localize(body, tmp_path / "run")
+    assert local in copied
+    assert str(source) not in copied
+    assert (tmp_path / "run" / local.split('"./')[1].rstrip('"]')).read_text() == "compiled"
     with pytest.raises(spice.SimulationError):
-        spice.localize('sim_args=["/nowhere/seq.vvp"]', tmp_path / "run")
+        spice.localize(card.format("/nowhere/" + name.lower()), tmp_path / "run")
 
 
-def test_cosimulation_library_is_copied_under_a_lower_case_name(tmp_path):
-    print("checking the co-simulation library copy")
-    source = tmp_path / "Build" / "Seq_VL.so"
-    source.parent.mkdir()
-    source.write_text("library")
-    body = f'aseq [a] [b] m\n.model m d_cosim simulation="{source}" delay=10p\n'
-    local = spice.localize(body, tmp_path / "run")
-    assert 'simulation="./cosim0.so"' in local
-    assert str(source) not in local
-    assert (tmp_path / "run" / "cosim0.so").read_text() == "library"
-    with pytest.raises(spice.SimulationError):
-        spice.localize('.model m d_cosim simulation="/nowhere/seq.so"', tmp_path / "run")
-    assert spice.localize('.model m d_cosim simulation="ivlng"', tmp_path / "run") == '.model m d_cosim simulation="ivlng"'
-
+def test_cosimulation_by_name_is_left_alone(tmp_path):
+    print("checking a co-simulation named by its loader")
+    card = '.model m d_cosim simulation="ivlng"'
+    assert spice.localize(card, tmp_path / "run") == card
