@@ -1,0 +1,89 @@
+"""Leakage measurement of the x_leakage bench"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASE = Path(__file__).parent / "cases" / "x_leakage_ideal.spice"
+MEASURE = Path(__file__).parent.parent / "benches" / "x_leakage_measure.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+NAMES = ("idle_pa", "disabled_pa", "pump_idle_pa", "pump_disabled_pa", "autozero_idle_pa",
+         "autozero_disabled_pa", "x_leak_pa")
+
+
+def run_deck(folder, params, include=CASE):
+    deck = folder / "x_leakage.sp"
+    lines = ["ideal leakage case", ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+             f".include {include}", ".end", ""]
+    deck.write_text("\n".join(lines))
+    print(f"running ngspice on {params}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    printed = {name for name, _ in FIGURE.findall(done.stdout)}
+    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    return done.stdout, printed, figures
+
+
+def known(pump_idle, pump_disabled, switches, vdd=1.2, reference=0.4):
+    return {"vdd": vdd, "reference": reference, "pump_idle": pump_idle, "pump_disabled": pump_disabled,
+            "switches": switches}
+
+
+def test_currents_into_x_read_back(tmp_path):
+    _, _, figures = run_deck(tmp_path, known("25p", "5p", "12p"))
+    assert figures["pump_idle_pa"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["pump_disabled_pa"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["autozero_idle_pa"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["autozero_disabled_pa"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["idle_pa"] == pytest.approx(37.0, rel=1e-3)
+    assert figures["disabled_pa"] == pytest.approx(17.0, rel=1e-3)
+    assert figures["x_leak_pa"] == pytest.approx(37.0, rel=1e-3)
+
+
+def test_currents_out_of_x_read_back(tmp_path):
+    _, _, figures = run_deck(tmp_path, known("-4p", "-60p", "-3p", vdd=1.32))
+    assert figures["pump_idle_pa"] == pytest.approx(-4.0, rel=1e-3)
+    assert figures["pump_disabled_pa"] == pytest.approx(-60.0, rel=1e-3)
+    assert figures["autozero_idle_pa"] == pytest.approx(-3.0, rel=1e-3)
+    assert figures["idle_pa"] == pytest.approx(-7.0, rel=1e-3)
+    assert figures["disabled_pa"] == pytest.approx(-63.0, rel=1e-3)
+    assert figures["x_leak_pa"] == pytest.approx(-63.0, rel=1e-3)
+
+
+def test_larger_disabled_magnitude_wins(tmp_path):
+    _, _, figures = run_deck(tmp_path, known("10p", "-60p", "10p"))
+    assert figures["idle_pa"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["disabled_pa"] == pytest.approx(-50.0, rel=1e-3)
+    assert figures["x_leak_pa"] == pytest.approx(-50.0, rel=1e-3)
+
+
+def test_larger_idle_magnitude_wins(tmp_path):
+    _, _, figures = run_deck(tmp_path, known("-60p", "10p", "10p"))
+    assert figures["idle_pa"] == pytest.approx(-50.0, rel=1e-3)
+    assert figures["disabled_pa"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["x_leak_pa"] == pytest.approx(-50.0, rel=1e-3)
+
+
+def test_missing_circuit_is_void(tmp_path):
+    log, printed, _ = run_deck(tmp_path, {"vdd": 1.2, "reference": 0.4}, include=MEASURE)
+    assert "the pump is missing" in log
+    assert printed.isdisjoint(NAMES)
+
+
+def test_missing_share_is_void(tmp_path):
+    log, printed, _ = run_deck(tmp_path, known("25p", "5p", 0))
+    assert "lf_autozero is missing" in log
+    assert printed.isdisjoint(NAMES)
+
+
+def test_garbled_reference_fails(tmp_path):
+    _, printed, _ = run_deck(tmp_path, known("25p", "5p", "12p", reference="O.4"))
+    assert printed.isdisjoint(NAMES)
+
+
+def test_missing_supply_fails(tmp_path):
+    params = known("25p", "5p", "12p")
+    del params["vdd"]
+    _, printed, _ = run_deck(tmp_path, params)
+    assert printed.isdisjoint(NAMES)
