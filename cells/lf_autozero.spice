@@ -14,8 +14,10 @@ xcaz n x cap_cmim w=73u l=73u ; C_az = 8 pF, 1.6 mV/ms at the fast corner, 7.2 p
 xsaz n az vout vss sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u ; 3.4 kOhm at 0.40 V on the slow corner
 
 * S_x, summing node to the reference
-xsx x sx vref vss sg13_lv_nmos w=0.8u l=0.4u as=0.27p ad=0.27p ps=2.28u pd=2.28u ; 5.5 kOhm at 0.40 V on the slow corner
-xdx x sx_b x vss sg13_lv_nmos w=0.4u l=0.4u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+* No dummy on x, because a dummy sits on through TRACK and its gate leaks into x, 113 pA at 85 C on the
+* fast corner for a half-size dummy. S_x alone leaves at most 0.9 fC on x at wake, which ends on C_I and
+* C_p, about 0.03 mV. sx_b therefore has no load in this cell.
+xsx x sx vref vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrowest at 0.3 um for 10 kOhm at 0.40 V on the slow corner (9.1 kOhm), the least charge and edge on x
 
 * S_t, op-amp output to the control node
 * The channel charge that S_t leaves on t when it opens stays in C_p through HOLD and returns at

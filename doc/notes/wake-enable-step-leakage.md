@@ -37,3 +37,7 @@ The last row shows that a third of the pump's share comes from the gate current 
 ## Status
 
 The row is missed at the fast corner and stands in signoff/pending. The dummy on x is kept on purpose (see Auto-zero: gate leakage of the S_az dummy), because the multiplier corrects leakage at x while it tracks, and the pump's idle current is within its own row (0.5 nA).
+
+## Later change
+
+The S_x dummy is gone, and S_x is 0.5 by 0.3 um (see Auto-zero: gate leakage of the S_x dummy). lf_autozero now puts -0.13 pA into x at the fast corner, and enable_step reads -0.30 to -0.32 mV there (-0.18 to -0.19 mV with rsel = 1), from the pump's 225 pA alone.
