@@ -3,7 +3,7 @@ wake step of the auto-zeroed loop filter
 * vref and t, t' and the resistor nodes to vhold by .ic. Reset keeps HOLD, and the run goes through
 * WAKE, TRACK, PUMP_OFF, eight cycles of HOLD (50 us), WAKE and 9 us of TRACK with the pump enabled
 * and up and dn low. The offset is auto-zeroed in the first HOLD, so every figure is read after a real
-* auto-zero.
+* auto-zero. The supply current in HOLD is averaged from 3 us after the second hold entry to wake.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -45,7 +45,7 @@ cosc vctrl 0 0.5p
 .tran 5n 103.8u 0 100n
 
 .control
-save vdd vctrl vref ready xtop.hold xtop.xcore.tp xtop.xcore.x xtop.xcore.n xtop.xcore.vout
+save vdd vctrl vref ready xtop.hold xtop.xcore.tp xtop.xcore.x xtop.xcore.n xtop.xcore.vout i(vdd)
 run
 let vth = v(vdd)[0] / 2
 
@@ -73,15 +73,21 @@ meas tran vx_track find v(xtop.xcore.x) at=$&tbefore
 meas tran vref_track find v(vref) at=$&tbefore
 meas tran vout_min min v(xtop.xcore.vout) from=$&tfrozen to=$&tend
 meas tran vout_max max v(xtop.xcore.vout) from=$&tfrozen to=$&tend
+
+* supply current of the IP in HOLD, bias reference included
+meas tran ihold avg i(vdd) from=$&tfrozen to=$&twake
+
 let step = 1000 * (vt_read - vt_hold)
 let enable_step = 1000 * (vt_enabled - vt_read)
 let droop = 1000 * (vtp_end - vtp_start) * 50u / (tend - tfrozen)
 let offraw = 1000 * (vaz_end - vx_end)
 let offres = 1000 * (vx_track - vref_track)
+let idd_hold = -1e6 * ihold
 echo "step_mv = $&step"
 echo "droop_mv = $&droop"
 echo "enable_step_mv = $&enable_step"
 echo "offset_raw_mv = $&offraw"
 echo "offset_residual_mv = $&offres"
+echo "idd_hold_ua = $&idd_hold"
 .endc
 .end
