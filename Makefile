@@ -82,7 +82,7 @@ crossings: rtl layout
 	mkdir -p build/crossings
 	touch build/crossings/started
 	$(call crossings_group,ends,phases switch_ron loop autozero current,$(CROSSINGS_ENDS),)
-	$(call crossings_group,pump_increment,pump increment,$(CROSSINGS_ALL),)
+	$(call crossings_group,pump_increment,pump pump_offset pump_charge first_pulse x_leakage increment,$(CROSSINGS_ALL),)
 	$(call crossings_group,wake,wake,$(CROSSINGS_ALL),--at vhold=0.4$(COMMA)0.6$(COMMA)0.8)
 	$(PYTHON) crossings/collect.py build/crossings doc/crossings_table.rst
 

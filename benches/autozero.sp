@@ -26,9 +26,9 @@ xbrsel rsel_pin sel_src vdig 0 sg13g2_buf_1
 
 * blocks in HOLD, S_az and S_x on, S_t and S_r off
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 x 0 0 isel_pin 0 ibias ipp ncas pcas lf_pump
+xpump vdd 0 x 0 0 isel_pin 0 ipp ncas pcas lf_pump
 xamp vdd 0 vref ni vout iop lf_opamp_core
-xaz vdd 0 x n vout t vref vdd 0 vdd 0 0 vdd lf_autozero
+xaz vdd 0 x n vout t vref vdd vdd 0 vdd lf_autozero
 xfilt vdd 0 x t tp rsel_pin 0 vdd 0 vdd lf_filter
 cosc t 0 0.5p
 xwx x 0 cparasitic c=20f

@@ -27,9 +27,9 @@ iref_track vdd track_ibias 2u
 vref_track track_vref_src 0 {reference}
 rref_track track_vref_src track_vref 200
 xbias_track vdd 0 track_ibias track_iop track_ipp track_ncas track_pcas lf_bias
-xpump_track vdd 0 track_x 0 0 isel_pin 0 track_ibias track_ipp track_ncas track_pcas lf_pump
+xpump_track vdd 0 track_x 0 0 isel_pin 0 track_ipp track_ncas track_pcas lf_pump
 xamp_track vdd 0 track_vref track_ni track_vout track_iop lf_opamp_core
-xaz_track vdd 0 track_x track_n track_vout track_t track_vref 0 vdd 0 vdd vdd 0 lf_autozero
+xaz_track vdd 0 track_x track_n track_vout track_t track_vref 0 0 vdd 0 lf_autozero
 xfilt_track vdd 0 track_x track_t track_tp rsel_pin vdd 0 0 vdd lf_filter
 cosc_track track_t 0 0.5p
 xwx_track track_x 0 cparasitic c=20f
@@ -50,9 +50,9 @@ iref_wake vdd wake_ibias 2u
 vref_wake wake_vref_src 0 {reference}
 rref_wake wake_vref_src wake_vref 200
 xbias_wake vdd 0 wake_ibias wake_iop wake_ipp wake_ncas wake_pcas lf_bias
-xpump_wake vdd 0 wake_x 0 0 isel_pin 0 wake_ibias wake_ipp wake_ncas wake_pcas lf_pump
+xpump_wake vdd 0 wake_x 0 0 isel_pin 0 wake_ipp wake_ncas wake_pcas lf_pump
 xamp_wake vdd 0 wake_vref wake_ni wake_vout wake_iop lf_opamp_core
-xaz_wake vdd 0 wake_x wake_n wake_vout wake_t wake_vref 0 vdd 0 vdd vdd 0 lf_autozero
+xaz_wake vdd 0 wake_x wake_n wake_vout wake_t wake_vref 0 0 vdd 0 lf_autozero
 xfilt_wake vdd 0 wake_x wake_t wake_tp rsel_pin 0 vdd 0 vdd lf_filter
 cosc_wake wake_t 0 0.5p
 xwx_wake wake_x 0 cparasitic c=20f
@@ -74,9 +74,9 @@ iref_settle vdd settle_ibias 2u
 vref_settle settle_vref_src 0 {reference}
 rref_settle settle_vref_src settle_vref 200
 xbias_settle vdd 0 settle_ibias settle_iop settle_ipp settle_ncas settle_pcas lf_bias
-xpump_settle vdd 0 settle_x 0 0 isel_pin 0 settle_ibias settle_ipp settle_ncas settle_pcas lf_pump
+xpump_settle vdd 0 settle_x 0 0 isel_pin 0 settle_ipp settle_ncas settle_pcas lf_pump
 xamp_settle vdd 0 settle_vref settle_ni settle_vout settle_iop lf_opamp_core
-xaz_settle vdd 0 settle_x settle_n settle_vout settle_t settle_vref 0 vdd 0 vdd vdd 0 lf_autozero
+xaz_settle vdd 0 settle_x settle_n settle_vout settle_t settle_vref 0 0 vdd 0 lf_autozero
 xfilt_settle vdd 0 settle_x settle_t settle_tp rsel_pin vdd 0 vdd 0 lf_filter
 cosc_settle settle_t 0 0.5p
 xwx_settle settle_x 0 cparasitic c=20f

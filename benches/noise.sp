@@ -28,9 +28,9 @@ xbrsel rsel_pin sel_src vdig 0 sg13g2_buf_1
 
 * blocks in TRACK, S_r and S_t on
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 x 0 0 isel_pin 0 ibias ipp ncas pcas lf_pump
+xpump vdd 0 x 0 0 isel_pin 0 ipp ncas pcas lf_pump
 xamp vdd 0 vref n vout iop lf_opamp_core
-xaz vdd 0 x n vout t vref 0 vdd 0 vdd vdd 0 lf_autozero
+xaz vdd 0 x n vout t vref 0 0 vdd 0 lf_autozero
 xfilt vdd 0 x t tp rsel_pin vdd 0 0 vdd lf_filter
 cosc t 0 0.5p
 xwx x 0 cparasitic c=20f

@@ -12,7 +12,7 @@ xopamp_diode iop iop vdd vdd sg13_lv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u
 
 * place the blocks under test
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 out up dn isel pump_en ibias ipp ncas pcas lf_pump
+xpump vdd 0 out up dn isel pump_en ipp ncas pcas lf_pump
 
 * hold the output at vout
 vhold out 0 {vout}

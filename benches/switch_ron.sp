@@ -20,12 +20,12 @@ vaz_n az_n 0 {level}
 vaz_out az_out 0 {level+1m}
 vx_ref x_ref 0 {level}
 vx_x x_x 0 {level+1m}
-xaz1 vdd 0 x_x az_n az_out az_out x_ref on off on off on off lf_autozero
+xaz1 vdd 0 x_x az_n az_out az_out x_ref on on on off lf_autozero
 
 * S_t (vout to t), S_az and S_x open
 vt_out t_out 0 {level}
 vt_t t_t 0 {level+1m}
-xaz2 vdd 0 t_x t_out t_out t_t t_x off on off on on off lf_autozero
+xaz2 vdd 0 t_x t_out t_out t_t t_x off off on off lf_autozero
 vt_x t_x 0 0.4
 
 * S_r (t' to t), rsel low

@@ -36,8 +36,8 @@ xbenable pump_en enable_in vdig 0 sg13g2_buf_1
 
 * blocks as in lf_core, S_t on, S_x and S_az off, up and dn low
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 x_pump off off isel pump_en ibias ipp ncas pcas lf_pump
-xaz vdd 0 x_switches n vout vctrl vref off on off on on off lf_autozero
+xpump vdd 0 x_pump off off isel pump_en ipp ncas pcas lf_pump
+xaz vdd 0 x_switches n vout vctrl vref off off on off lf_autozero
 cosc vctrl 0 0.5p
 
 * hold x, sense each share and read both enable states

@@ -1,5 +1,5 @@
 * lf_autozero: offset capacitor and loop switches
-.subckt lf_autozero vdd vss x n vout t vref az az_b sx sx_b st st_b
+.subckt lf_autozero vdd vss x n vout t vref az sx st st_b
 
 * offset storage
 * Leakage into n while tracking moves the stored offset at I / C_az, so C_az is as large as the
@@ -16,7 +16,7 @@ xsaz n az vout vss sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08
 * S_x, summing node to the reference
 * No dummy on x, because a dummy sits on through TRACK and its gate leaks into x, 113 pA at 85 C on the
 * fast corner for a half-size dummy. S_x alone leaves at most 0.9 fC on x at wake, which ends on C_I and
-* C_p, about 0.03 mV. sx_b therefore has no load in this cell.
+* C_p, about 0.03 mV.
 xsx x sx vref vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrowest at 0.3 um for 10 kOhm at 0.40 V on the slow corner (9.1 kOhm), the least charge and edge on x
 
 * S_t, op-amp output to the control node

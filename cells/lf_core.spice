@@ -13,9 +13,9 @@ xphase vdd vss hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump
 
 * bias, pump, op-amp, switches, filter
 xbias vdd vss ibias iop ipp ncas pcas lf_bias
-xpump vdd vss x up dn isel pump_en ibias ipp ncas pcas lf_pump
+xpump vdd vss x up dn isel pump_en ipp ncas pcas lf_pump
 xamp vdd vss vref n vout iop lf_opamp_core
-xaz vdd vss x n vout vctrl vref az az_b sx sx_b st st_b lf_autozero
+xaz vdd vss x n vout vctrl vref az sx st st_b lf_autozero
 xfilt vdd vss x vctrl tp rsel sr sr_b byp byp_b lf_filter
 
 * estimated wire loads between blocks
@@ -31,9 +31,7 @@ xwipp ipp vss cparasitic c=10f
 xwncas ncas vss cparasitic c=10f
 xwpcas pcas vss cparasitic c=10f
 xwaz az vss cparasitic c=8f
-xwazb az_b vss cparasitic c=8f
 xwsx sx vss cparasitic c=8f
-xwsxb sx_b vss cparasitic c=8f
 xwst st vss cparasitic c=8f
 xwstb st_b vss cparasitic c=8f
 xwsr sr vss cparasitic c=8f

@@ -1,80 +1,90 @@
-* lf_pump: source-switched cascode charge pump
+* lf_pump: steered cascode charge pump
 
-.subckt lf_pump vdd vss out up dn isel pump_en ibias ipp ncas pcas
+.subckt lf_pump vdd vss out up dn isel pump_en ipp ncas pcas
 
-* Every source is a 2 uA finger of one size for its type, each its own instance, and the sink fingers
-* mirror the ibias diode of lf_bias directly. A unit leg is two fingers, the isel leg six.
-* Between pulses every inner node of a leg sits at a defined level, so that each pulse of a train starts
-* alike. The mid node is parked on out, so the charge that a pulse takes from it returns to out. A sink
-* tail rests on its mid node, because the sink source only stays off with no Vds across it. A source
-* tail rests on vss, where the PMOS source is far off and its junction and gate leakage stays out of out.
+* Every source conducts all the time. A pulse steers a leg's current from its dummy cascode to its out
+* cascode, through a switch in the source of each, so the node between the sources and the switches keeps
+* its level and the large sources never charge or discharge at an edge. Between pulses the source of the
+* out cascode is parked on out, and the charge that it gives at turn-on returns to out at turn-off.
+* Each source finger carries 2 uA and is its own instance, because copies made with m share one draw.
 
-* source reference, drained 16 uA by ipp
-* Eight fingers against eight npp fingers in lf_bias, so that the crossing from NMOS to PMOS adds about
-* a third of the spread of one finger.
-xsource_ref_cascode ipp pcas source_ref_mid vdd sg13_lv_pmos w=1.05u l=0.5u as=0.1785p ad=0.357p ps=1.39u pd=2.78u m=8 ; gm/ID 11.6 at 0.5 um, the least gate and drain at out
-xsource_ref_source1 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u ; gm/ID 7.4, a high overdrive matches well in little area
-xsource_ref_source2 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u
-xsource_ref_source3 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u
-xsource_ref_source4 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u
-xsource_ref_source5 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u
-xsource_ref_source6 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u
-xsource_ref_source7 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u
-xsource_ref_source8 source_ref_mid ipp source_ref_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.4658p ad=0.2329p ps=3.42u pd=1.71u
-xsource_ref_switch source_ref_tail vss source_ref_foot vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u m=8 ; replica of the leg switch pair
-xsource_ref_foot source_ref_foot vss vdd vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u m=8
+* source reference, 4 uA drawn by ipp, a copy of the unit leg
+xsource_ref_source1 source_ref_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u ; gm/ID 7.4, 24 um2 for 0.6% of spread a finger
+xsource_ref_source2 source_ref_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_ref_switch source_ref_b vss source_ref_a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; conducting copy of the out switch
+xsource_ref_cascode ipp pcas source_ref_b source_ref_b sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; well on its source, as in every leg
 
-* sink unit leg, 4 uA
-xsink_unit_cascode out ncas sink_unit_mid vss sg13_lv_nmos w=2.76u l=1u as=0.4692p ad=0.9384p ps=3.1u pd=6.2u m=2 ; gm/ID 19.5 for the stack at 0.30 V, 1 um so that its channel charge barely moves ncas
-xsink_unit_source1 sink_unit_mid ibias sink_unit_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u ; gm/ID 12 for headroom, small because its channel charge ends in out at every pulse
-xsink_unit_source2 sink_unit_mid ibias sink_unit_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
-xsink_unit_switch sink_unit_tail up_unit sink_unit_foot vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.0748p ps=1.56u pd=0.78u m=2 ; minimum length, the channel charge it leaves on the tail reaches out
-xsink_unit_foot sink_unit_foot up_unit vss vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u m=2 ; 8 mV a half
-xsink_unit_foot_park sink_unit_foot up_unit vdd vdd sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reverse-biases the upper half, so no switch leakage reaches the tail
-xsink_unit_rest sink_unit_tail up_unit_b sink_unit_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no DC current
-xsink_unit_park sink_unit_mid up_unit_b out vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no DC current
+* sink reference, 16 uA
+* The UP current crosses from the source reference too, so that UP against DN compares two pairs of
+* mirrors whose cascodes all drain near out, and the level of ipp (0.6 to 0.8 V) drops out of the ratio.
+xsink_feed_source1 sink_feed_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsink_feed_source2 sink_feed_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsink_feed_source3 sink_feed_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsink_feed_source4 sink_feed_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsink_feed_source5 sink_feed_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsink_feed_source6 sink_feed_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsink_feed_source7 sink_feed_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsink_feed_source8 sink_feed_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsink_feed_switch sink_feed_b vss sink_feed_a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=4
+xsink_feed_cascode ipn pcas sink_feed_b sink_feed_b sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=4
+xsink_ref_source1 sink_ref_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u ; gm/ID 9, 36 um2 for 0.6% of spread a finger
+xsink_ref_source2 sink_ref_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_ref_source3 sink_ref_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_ref_source4 sink_ref_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_ref_source5 sink_ref_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_ref_source6 sink_ref_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_ref_source7 sink_ref_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_ref_source8 sink_ref_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_ref_switch sink_ref_b vdd sink_ref_a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=4 ; conducting copy of the out switch
+xsink_ref_cascode ipn ncas sink_ref_b vss sg13_lv_nmos w=4.38u l=1u as=1.489p ad=1.489p ps=9.44u pd=9.44u m=8
+
+* sink 4 uA
+xsink_unit_source1 sink_unit_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_unit_source2 sink_unit_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_unit_switch sink_unit_b up_unit sink_unit_a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 12 mV at the slow corner
+xsink_unit_cascode out ncas sink_unit_b vss sg13_lv_nmos w=4.38u l=1u as=1.489p ad=1.489p ps=9.44u pd=9.44u m=2 ; gm/ID 22, saturated at 0.35 V on out when fast and hot
+xsink_unit_park sink_unit_b up_unit_spill out vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, its gate sits at vdd over out
+xsink_unit_spill sink_unit_c up_unit_spill sink_unit_a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsink_unit_dump vdd ncas sink_unit_c vss sg13_lv_nmos w=4.38u l=1u as=1.489p ad=1.489p ps=9.44u pd=9.44u m=2 ; equal to the out cascode
 
 * sink isel leg, 12 uA
-xsink_leg_cascode out ncas sink_leg_mid vss sg13_lv_nmos w=2.76u l=1u as=0.4692p ad=0.9384p ps=3.1u pd=6.2u m=6 ; one finger of the unit cascode per source
-xsink_leg_source1 sink_leg_mid ibias sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u ; unit finger
-xsink_leg_source2 sink_leg_mid ibias sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
-xsink_leg_source3 sink_leg_mid ibias sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
-xsink_leg_source4 sink_leg_mid ibias sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
-xsink_leg_source5 sink_leg_mid ibias sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
-xsink_leg_source6 sink_leg_mid ibias sink_leg_tail vss sg13_lv_nmos w=1.29u l=2u as=0.2193p ad=0.2193p ps=1.63u pd=1.63u
-xsink_leg_switch sink_leg_tail up_leg sink_leg_foot vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.0748p ps=1.56u pd=0.78u m=6 ; unit switch per finger
-xsink_leg_foot sink_leg_foot up_leg vss vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u m=6
-xsink_leg_foot_park sink_leg_foot up_leg vdd vdd sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsink_leg_rest sink_leg_tail up_leg_b sink_leg_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsink_leg_park sink_leg_mid up_leg_b out vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsink_leg_source1 sink_leg_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_leg_source2 sink_leg_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_leg_source3 sink_leg_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_leg_source4 sink_leg_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_leg_source5 sink_leg_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_leg_source6 sink_leg_a ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_leg_switch sink_leg_b up_leg sink_leg_a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=3
+xsink_leg_cascode out ncas sink_leg_b vss sg13_lv_nmos w=4.38u l=1u as=1.489p ad=1.489p ps=9.44u pd=9.44u m=6
+xsink_leg_park sink_leg_b up_leg_spill out vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink_leg_spill sink_leg_c up_leg_spill sink_leg_a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=3
+xsink_leg_dump vdd ncas sink_leg_c vss sg13_lv_nmos w=4.38u l=1u as=1.489p ad=1.489p ps=9.44u pd=9.44u m=6
 
-* source unit leg, 4 uA
-xsource_unit_cascode out pcas source_unit_mid vdd sg13_lv_pmos w=1.05u l=0.5u as=0.1785p ad=0.357p ps=1.39u pd=2.78u m=2 ; gm/ID 12, narrow to keep the junction at out small
-xsource_unit_source1 source_unit_mid ipp source_unit_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.2329p ad=0.2329p ps=1.71u pd=1.71u ; reference finger
-xsource_unit_source2 source_unit_mid ipp source_unit_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.2329p ad=0.2329p ps=1.71u pd=1.71u
-xsource_unit_switch source_unit_tail dn_unit_b source_unit_foot vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2448p ad=0.1224p ps=2.12u pd=1.06u m=2 ; minimum length, 10 mV a half
-xsource_unit_foot source_unit_foot dn_unit_b vdd vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u m=2
-xsource_unit_foot_park source_unit_foot dn_unit_b vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reverse-biases the lower half
-xsource_unit_rest source_unit_tail dn_unit_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; source 0.8 V or more above its gate
-xsource_unit_park source_unit_mid dn_unit_b out vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no DC current
+* source 4 uA
+* The out cascode's well sits on its source, so that its junctions on out and on the parked node see
+* no voltage between pulses and leak nothing into out.
+xsource_unit_source1 source_unit_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_unit_source2 source_unit_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_unit_switch source_unit_b dn_unit_b source_unit_a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; narrowest for 0.35 V of headroom, because its drain edge on the parked node leaks into out
+xsource_unit_cascode out pcas source_unit_b source_unit_b sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2 uA a square, one narrow device on out
+xsource_unit_park source_unit_b dn_unit_b out vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, its gate sits at vdd over out
+xsource_unit_spill source_unit_c dn_unit_spill source_unit_a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsource_unit_dump vss pcas source_unit_c source_unit_c sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * source isel leg, 12 uA
-xsource_leg_cascode out pcas source_leg_mid vdd sg13_lv_pmos w=1.05u l=0.5u as=0.1785p ad=0.357p ps=1.39u pd=2.78u m=6 ; one finger of the unit cascode per source
-xsource_leg_source1 source_leg_mid ipp source_leg_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.2329p ad=0.2329p ps=1.71u pd=1.71u ; reference finger
-xsource_leg_source2 source_leg_mid ipp source_leg_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.2329p ad=0.2329p ps=1.71u pd=1.71u
-xsource_leg_source3 source_leg_mid ipp source_leg_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.2329p ad=0.2329p ps=1.71u pd=1.71u
-xsource_leg_source4 source_leg_mid ipp source_leg_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.2329p ad=0.2329p ps=1.71u pd=1.71u
-xsource_leg_source5 source_leg_mid ipp source_leg_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.2329p ad=0.2329p ps=1.71u pd=1.71u
-xsource_leg_source6 source_leg_mid ipp source_leg_tail vdd sg13_lv_pmos w=1.37u l=2u as=0.2329p ad=0.2329p ps=1.71u pd=1.71u
-xsource_leg_switch source_leg_tail dn_leg_b source_leg_foot vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2448p ad=0.1224p ps=2.12u pd=1.06u m=6 ; unit switch per finger
-xsource_leg_foot source_leg_foot dn_leg_b vdd vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u m=6
-xsource_leg_foot_park source_leg_foot dn_leg_b vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsource_leg_rest source_leg_tail dn_leg_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsource_leg_park source_leg_mid dn_leg_b out vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsource_leg_source1 source_leg_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_leg_source2 source_leg_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_leg_source3 source_leg_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_leg_source4 source_leg_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_leg_source5 source_leg_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_leg_source6 source_leg_a ipp vdd vdd sg13_lv_pmos w=4.03u l=6u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u
+xsource_leg_switch source_leg_b dn_leg_b source_leg_a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=3
+xsource_leg_cascode out pcas source_leg_b source_leg_b sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=3
+xsource_leg_park source_leg_b dn_leg_b out vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsource_leg_spill source_leg_c dn_leg_spill source_leg_a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=3
+xsource_leg_dump vss pcas source_leg_c source_leg_c sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=3
 
-* enable decode
-* The gate lines stay live with pump_en low, and pump_en gates only the switch decode, so the enable
-* moves no bias line and the first pulse of TRACK is like any other.
+* isel enable
 xenable_leg_nand_n1 enable_leg_b pump_en enable_leg_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
 xenable_leg_nand_n2 enable_leg_nand_stack isel vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenable_leg_nand_p1 enable_leg_b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -82,49 +92,77 @@ xenable_leg_nand_p2 enable_leg_b isel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p
 xenable_leg_inv_n enable_leg enable_leg_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenable_leg_inv_p enable_leg enable_leg_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* up decode
-xup_unit_nand_n1 up_unit_b up up_unit_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
+* switch drive
+* The gates of a leg's out and dummy switch come one through a pass gate and an inverter, the other
+* through two inverters, so that both edges of a pulse see the same delay on both. The last inverters
+* are skewed, so that the two gates cross where both switches conduct: high for the NMOS switches of
+* UP, low for the PMOS switches of DN. The node between the sources and the switches never floats.
+
+* up unit
+xup_unit_nand_n1 up_unit_n up up_unit_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xup_unit_nand_n2 up_unit_nand_stack pump_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup_unit_nand_p1 up_unit_b up vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xup_unit_nand_p2 up_unit_b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xup_unit_inv_n up_unit up_unit_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup_unit_inv_p up_unit up_unit_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xup_leg_nand_n1 up_leg_b up up_leg_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup_unit_nand_p1 up_unit_n up vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_unit_nand_p2 up_unit_n pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_unit_pass_n up_unit_n vdd up_unit_pass vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; sized so that both paths have one mean delay
+xup_unit_pass_p up_unit_n vss up_unit_pass vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xup_unit_inv_n up_unit_p up_unit_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup_unit_inv_p up_unit_p up_unit_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_unit_drive_pass_n up_unit up_unit_pass vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; rises fast, falls slow
+xup_unit_drive_pass_p up_unit up_unit_pass vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xup_unit_drive_inv_n up_unit_spill up_unit_p vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xup_unit_drive_inv_p up_unit_spill up_unit_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* up leg
+xup_leg_nand_n1 up_leg_n up up_leg_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xup_leg_nand_n2 up_leg_nand_stack enable_leg vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup_leg_nand_p1 up_leg_b up vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xup_leg_nand_p2 up_leg_b enable_leg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xup_leg_inv_n up_leg up_leg_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup_leg_inv_p up_leg up_leg_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_leg_nand_p1 up_leg_n up vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_leg_nand_p2 up_leg_n enable_leg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_leg_pass_n up_leg_n vdd up_leg_pass vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xup_leg_pass_p up_leg_n vss up_leg_pass vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xup_leg_inv_n up_leg_p up_leg_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup_leg_inv_p up_leg_p up_leg_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_leg_drive_pass_n up_leg up_leg_pass vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xup_leg_drive_pass_p up_leg up_leg_pass vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xup_leg_drive_inv_n up_leg_spill up_leg_p vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xup_leg_drive_inv_p up_leg_spill up_leg_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* down decode, active low at the PMOS switches
-xdn_unit_nand_n1 dn_unit_b dn dn_unit_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
+* dn unit
+xdn_unit_nand_n1 dn_unit_n dn dn_unit_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdn_unit_nand_n2 dn_unit_nand_stack pump_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdn_unit_nand_p1 dn_unit_b dn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn_unit_nand_p2 dn_unit_b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn_leg_nand_n1 dn_leg_b dn dn_leg_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn_unit_nand_p1 dn_unit_n dn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_unit_nand_p2 dn_unit_n pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_unit_pass_n dn_unit_n vdd dn_unit_pass vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sized so that both paths have one mean delay
+xdn_unit_pass_p dn_unit_n vss dn_unit_pass vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdn_unit_inv_n dn_unit_p dn_unit_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn_unit_inv_p dn_unit_p dn_unit_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_unit_drive_pass_n dn_unit_spill dn_unit_pass vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; falls fast, rises slow
+xdn_unit_drive_pass_p dn_unit_spill dn_unit_pass vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdn_unit_drive_inv_n dn_unit_b dn_unit_p vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xdn_unit_drive_inv_p dn_unit_b dn_unit_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* dn leg
+xdn_leg_nand_n1 dn_leg_n dn dn_leg_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdn_leg_nand_n2 dn_leg_nand_stack enable_leg vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdn_leg_nand_p1 dn_leg_b dn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn_leg_nand_p2 dn_leg_b enable_leg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_leg_nand_p1 dn_leg_n dn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_leg_nand_p2 dn_leg_n enable_leg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_leg_pass_n dn_leg_n vdd dn_leg_pass vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdn_leg_pass_p dn_leg_n vss dn_leg_pass vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdn_leg_inv_n dn_leg_p dn_leg_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn_leg_inv_p dn_leg_p dn_leg_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_leg_drive_pass_n dn_leg_spill dn_leg_pass vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xdn_leg_drive_pass_p dn_leg_spill dn_leg_pass vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdn_leg_drive_inv_n dn_leg_b dn_leg_p vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xdn_leg_drive_inv_p dn_leg_b dn_leg_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* gate charge compensation
-* A PMOS source turning on draws its channel charge from ipp and would start each pulse short. The
-* switch gate edge returns that charge through these capacitors, set with the pump_charge testbench
-* at 16 uA. The sink side needs none, because the ibias decoupling is large and the channel charge
-* that a sink finger leaves in out already makes its pulses a little long.
-xsource_unit_compensate dn_unit_b ipp cap_cmim w=1.713u l=1.713u ; 4.4 fF, 2.2 fF a finger
-xsource_leg_compensate dn_leg_b ipp cap_cmim w=2.966u l=2.966u ; 13.2 fF
-
-* decoupling
+* cascode line decoupling
 * MIM rather than MOS capacitors, because a MOS capacitor leaks 0.5 to 6 nA of gate current when fast
-* and hot. Retune the compensation whenever a gate line capacitor changes.
-xsink_gate_decouple ibias vss cap_cmim w=77.46u l=77.46u ; 9 pF on the ibias diode, so that eight fingers turning on barely move it
-xsource_gate_decouple ipp vdd cap_cmim w=42.43u l=42.43u ; 2.7 pF
+* and hot. Each cascode gate sees the edges of its parked source.
 xpcas_decouple pcas vdd cap_cmim w=38.73u l=38.73u ; 2.25 pF
 xncas_decouple ncas vss cap_cmim w=31.62u l=31.62u ; 1.5 pF
 
 * wire loads
 xwire_out out vss cparasitic c=10f
-xwire_ibias ibias vss cparasitic c=5f
+xwire_ipn ipn vss cparasitic c=5f
 xwire_ipp ipp vss cparasitic c=5f
 
 .ends lf_pump

@@ -16,7 +16,7 @@ xp dp gp sp sp sg13_lv_pmos w=1u l={lch} as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .control
 foreach vds 0.15 0.3 0.6
 alterparam vds_sweep = $vds
-foreach len 0.13 0.2 0.3 0.5 0.75 1 1.5 2 3
+foreach len 0.13 0.2 0.3 0.5 0.75 1 1.5 2 3 4 6 8 10
   alterparam lch = {$len*1e-6}
   reset
   let vgs = 0.1

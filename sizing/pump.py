@@ -9,108 +9,135 @@ from gmid import read_tables, width_for
 ROOT = Path(__file__).resolve().parents[1]
 
 FINGER = 2e-6
-UNIT_FINGERS = 2
-LEG_FINGERS = 6
-CROSS_FINGERS = 8
 GENERATOR = 1e-6
 
-# Each switch is a stacked pair of minimum length, each half dropping SWITCH_DROP at one finger's current,
-# so that its foot can be parked at the far rail while the leg is idle. The halves are narrow, because the
-# channel charge that a switch leaves on its tail reaches out.
-SWITCH_LENGTH_UM = 0.13
-SWITCH_DROP = {"nmos": 0.0078, "pmos": 0.0104}
-SWITCH_GATE_DRIVE = 0.9
+# fingers of each matched group, 2 uA each
+UNIT_FINGERS = 2
+LEG_FINGERS = 6
+SOURCE_REF_FINGERS = 2
+SINK_REF_FINGERS = 8
+BIAS_FINGERS = {"nref": 1, "npp": 2, "nop": 1}
 
-SINK_CASCODE_SHIFT = 0.15
-SOURCE_CASCODE_SHIFT = 0.3
+# Current spread of one finger over the gm/ID that it runs at, times the root of its gate area, in
+# % V um. Both values come from thirty copies of one mirror at the slow corner (3.6% for a 1.29 by
+# 2 um NMOS finger at gm/ID 15, 0.94% for a 4.61 by 2 um PMOS finger at gm/ID 7.4).
+SPREAD = {"nmos": 3.6 / 15 * math.sqrt(1.29 * 2), "pmos": 0.94 / 7.4 * math.sqrt(4.61 * 2)}
+
+# Spread of one finger, so that UP against DN at 4 uA, two fingers against eight on each side, stays
+# under 0.7% at one sigma.
+FINGER_SPREAD_PCT = 0.6
+
+# kind, gm/ID, table |Vds|
+SOURCE = {"nmos": ("nmos", 9, 0.15), "pmos": ("pmos", 7.4, 0.3)}
+
+# kind, L um, gm/ID, table |Vds|, fingers a device
+# The NMOS cascode runs in weak inversion so that it stays saturated at 0.35 V on out when fast and hot.
+# One PMOS cascode serves two fingers, so that a 4 uA leg puts one narrow device on out.
+CASCODE = {"nmos": ("nmos", 1.0, 22, 0.15, 1), "pmos": ("pmos", 0.3, 8, 0.3, 2)}
+
+# Steering switches of a 4 uA leg, minimum length; every other switch scales with its current. The
+# NMOS drops about 12 mV at the slow corner. The PMOS is as narrow as the 0.35 V of source headroom
+# allows (about 0.1 V at the slow corner), because its drain edge on the parked node leaks into out.
+SWITCH_UM = {"nmos": 0.5, "pmos": 0.3}
+SWITCH_LENGTH_UM = 0.13
+PARK_UM = (0.15, 0.13)
+
+SINK_CASCODE_SHIFT = 0.25
+SOURCE_CASCODE_SHIFT = 0.35
 
 RPPD_SHEET = 260.0
 RPPD_WIDTH_UM = 0.5
-
-SMALL_UM = 0.5
-SMALL_LENGTH_UM = 0.13
 CMIM_PER_UM2 = 1.5e-15
 
-# The sink fingers stay small, because the channel charge of a sink finger ends in out at every pulse
-# and makes the short 16 uA pulses long. The PMOS fingers run at a high overdrive, which matches well
-# in little area.
-# kind, L um, gm/ID, table |Vds|
-SOURCE = {"nmos": ("nmos", 2.0, 12, 0.15), "pmos": ("pmos", 2.0, 7.4, 0.3)}
-CASCODE = {"nmos": ("nmos", 1.0, 19.5, 0.15), "pmos": ("pmos", 0.5, 11.6, 0.3)}
-
-# The PMOS switch edge returns the channel charge that a PMOS finger draws from ipp. The value is per
-# finger and comes from the pump_charge testbench at 16 uA. The sink side needs none.
-COMPENSATION_PER_FINGER = 2.2e-15
-
-# MIM decoupling of the gate and cascode lines, because a MOS capacitor leaks when fast and hot. Retune
-# the compensation with the pump_charge testbench whenever one of these changes.
-DECOUPLING = {"ibias": 9e-12, "ipp": 2.7e-12, "pcas": 2.25e-12, "ncas": 1.5e-12}
+# MIM decoupling of the cascode lines, because a MOS capacitor leaks when fast and hot
+DECOUPLING = {"pcas": 2.25e-12, "ncas": 1.5e-12}
 
 
-def current_at(tables, kind, length_um, vgs, vds=0.15):
-    """Drain current per um at this Vgs, interpolated in the table of this L and |Vds|."""
-    points = tables[(kind, float(length_um), float(vds))]
-    for low, high in zip(points, points[1:]):
-        if low.vgs <= vgs <= high.vgs:
-            share = (vgs - low.vgs) / (high.vgs - low.vgs)
-            return low.id_per_um + share * (high.id_per_um - low.id_per_um)
-    raise ValueError(f"{kind} L = {length_um} um: Vgs {vgs} V is outside the table")
+def lengths(tables, kind):
+    """Table lengths of one kind, in rising order."""
+    return sorted({length for (table_kind, length, _) in tables if table_kind == kind})
 
 
-def switch_width(tables, kind, current, drop):
-    """Width that drops this voltage at this current, from the chord conductance at |Vds| = 0.15 V."""
-    siemens_per_um = current_at(tables, kind, SWITCH_LENGTH_UM, SWITCH_GATE_DRIVE) / 0.15
-    return current / (siemens_per_um * drop)
+def size_source(tables, side):
+    """(W um, L um, gm/ID, Point) of one 2 uA source finger: the shortest table L that reaches the area."""
+    kind, gm_id, vds = SOURCE[side]
+    area = (gm_id * SPREAD[side] / FINGER_SPREAD_PCT) ** 2
+    for length in lengths(tables, kind):
+        width, point = width_for(tables, kind, length, gm_id, FINGER, vds)
+        if width * length >= area:
+            return round(width, 2), length, gm_id, point
+    raise ValueError(f"{kind}: no table length reaches {area:.1f} um2 at gm/ID {gm_id}")
 
 
 def size_fingers(tables):
-    """{(side, role): (W um, L um, gm/ID, Point)} for one 2 uA finger of every role."""
+    """{(side, role): (W um, L um, gm/ID, Point)} for one 2 uA finger of the source and the cascode."""
     fingers = {}
     for side in ("nmos", "pmos"):
-        for role, choice in (("source", SOURCE), ("cascode", CASCODE)):
-            kind, length, gm_id, vds = choice[side]
-            width, point = width_for(tables, kind, length, gm_id, FINGER, vds)
-            fingers[(side, role)] = (round(width, 2), length, gm_id, point)
-        fingers[(side, "switch")] = (round(switch_width(tables, side, FINGER, SWITCH_DROP[side]), 2), SWITCH_LENGTH_UM, None, None)
+        fingers[(side, "source")] = size_source(tables, side)
+        kind, length, gm_id, vds, share = CASCODE[side]
+        width, point = width_for(tables, kind, length, gm_id, share * FINGER, vds)
+        fingers[(side, "cascode")] = (math.ceil(width * 10 - 1e-9) / 10 if share > 1 else round(width, 2), length, gm_id, point)
     return fingers
 
 
-def pump_rows(fingers):
-    """Rows of name, W um of one finger, L um, gm/ID, drain current, fingers."""
+def spread_pct(fingers, side):
+    """Current spread of one source finger from its area."""
+    width, length, gm_id, _ = fingers[(side, "source")]
+    return gm_id * SPREAD[side] / math.sqrt(width * length)
+
+
+def leg_rows(fingers, side, leg, count):
+    """Rows of name, W um, L um, gm/ID, drain current, copies for one steered leg or reference."""
+    prefix = "sink" if side == "nmos" else "source"
+    current = count * FINGER
+    switch_copies = max(1, round(current / (2 * FINGER)))
+    switch_um = SWITCH_UM[side] * min(1.0, current / (2 * FINGER))
+    cascode_copies = max(1, count // CASCODE[side][4])
     rows = []
-    for side, prefix in (("nmos", "sink"), ("pmos", "source")):
-        legs = [("unit", UNIT_FINGERS), ("leg", LEG_FINGERS)]
-        if side == "pmos":
-            legs.insert(0, ("ref", CROSS_FINGERS))
-        for leg, count in legs:
-            for role in ("cascode", "source", "switch", "foot"):
-                width, length, gm_id, _ = fingers[(side, "switch" if role == "foot" else role)]
-                rows.append((f"{prefix}_{leg}_{role}", width, length, gm_id, count * FINGER, count))
-            if leg != "ref":
-                for role in ("foot_park", "rest", "park"):
-                    rows.append((f"{prefix}_{leg}_{role}", SMALL_UM, SMALL_LENGTH_UM, None, 0.0, 1))
+    width, length, gm_id, _ = fingers[(side, "source")]
+    rows.append((f"{prefix}_{leg}_source", width, length, gm_id, current, count))
+    for role in ("switch", "spill"):
+        rows.append((f"{prefix}_{leg}_{role}", round(switch_um, 2), SWITCH_LENGTH_UM, None, current, switch_copies))
+    width, length, gm_id, _ = fingers[(side, "cascode")]
+    for role in ("cascode", "dump"):
+        rows.append((f"{prefix}_{leg}_{role}", width, length, gm_id, current, cascode_copies))
+    rows.append((f"{prefix}_{leg}_park", *PARK_UM, None, 0.0, 1))
+    return rows
+
+
+def pump_rows(fingers):
+    """Rows of name, W um, L um, gm/ID, drain current, copies of lf_pump."""
+    rows = []
+    for side in ("nmos", "pmos"):
+        for leg, count in (("unit", UNIT_FINGERS), ("leg", LEG_FINGERS)):
+            rows += leg_rows(fingers, side, leg, count)
+
+    # references keep a conducting switch and a cascode like a leg, without the dummy path
+    for side, name, count in (("pmos", "source_ref", SOURCE_REF_FINGERS), ("pmos", "sink_feed", SINK_REF_FINGERS),
+                              ("nmos", "sink_ref", SINK_REF_FINGERS)):
+        for role in ("source", "switch", "cascode"):
+            row = next(row for row in leg_rows(fingers, side, "x", count) if row[0].endswith(f"_x_{role}"))
+            rows.append((f"{name}_{role}", *row[1:]))
     return rows
 
 
 def bias_rows(fingers):
-    """Rows of name, W um of one finger, L um, gm/ID, drain current, fingers."""
+    """Rows of name, W um, L um, gm/ID, drain current, copies of lf_bias."""
     rows = []
-
-    # copy the pump's sink finger into every NMOS branch
-    for name, count in (("nref", 1), ("npp", CROSS_FINGERS), ("nop", 1)):
-        for role in ("cascode", "source", "switch", "foot"):
-            width, length, gm_id, _ = fingers[("nmos", "switch" if role == "foot" else role)]
-            rows.append((f"{name}_{role}", width, length, gm_id, count * FINGER, count))
+    for name, count in BIAS_FINGERS.items():
+        for role in ("source", "switch", "cascode"):
+            row = next(row for row in leg_rows(fingers, "nmos", "x", count) if row[0].endswith(f"_x_{role}"))
+            rows.append((f"{name}_{role}", *row[1:]))
 
     # feed the generators at the pump densities
+    # The PMOS generator devices keep a quarter of the 4 uA cascode's W/L at twice its length.
     width, length, gm_id, _ = fingers[("nmos", "source")]
     rows.append(("pcas_sink", width, length, gm_id, GENERATOR, 2))
-    scale = GENERATOR / FINGER
     width, length, gm_id, _ = fingers[("pmos", "cascode")]
-    rows.append(("pcas_diode", round(width * scale, 2), length, gm_id, GENERATOR, 1))
-    rows.append(("ncas_source", round(width * scale, 2), length, gm_id, GENERATOR, 1))
+    rows.append(("pcas_diode", round(width / 2, 2), 2 * length, gm_id, GENERATOR, 1))
+    rows.append(("ncas_source", round(width / 2, 2), 2 * length, gm_id, GENERATOR, 1))
     width, length, gm_id, _ = fingers[("nmos", "cascode")]
-    rows.append(("ncas_diode", round(width * scale, 2), length, gm_id, GENERATOR, 1))
+    rows.append(("ncas_diode", round(width * GENERATOR / FINGER, 2), length, gm_id, GENERATOR, 1))
     return rows
 
 
@@ -128,30 +155,20 @@ def mim_side_um(farads):
     return round(math.sqrt(farads / CMIM_PER_UM2), 2)
 
 
-def capacitor_rows():
-    """Rows of name, device, W um, L um, farads for the capacitors of lf_pump."""
-    rows = []
-    for leg, count in (("unit", UNIT_FINGERS), ("leg", LEG_FINGERS)):
-        farads = COMPENSATION_PER_FINGER * count
-        side_um = mim_side_um(farads)
-        rows.append((f"source_{leg}_compensate", "cap_cmim", side_um, side_um, farads))
-    for line, farads in DECOUPLING.items():
-        side_um = mim_side_um(farads)
-        rows.append((f"{line}_decouple", "cap_cmim", side_um, side_um, farads))
-    return rows
-
-
 def main(tables):
     fingers = size_fingers(tables)
 
-    # report the finger bias points
+    # report the finger bias points and spreads
     print("finger bias points at 2 uA, typical tables")
     for (side, role), (_, _, _, point) in fingers.items():
-        if point is not None:
-            print(f"  {side} {role}: Vgs {point.vgs:.3f} V, gain {point.gain:.0f}, fT {point.ft_hz / 1e6:.0f} MHz")
+        print(f"  {side} {role}: Vgs {point.vgs:.3f} V, gain {point.gain:.0f}, fT {point.ft_hz / 1e6:.0f} MHz")
+    for side in ("nmos", "pmos"):
+        print(f"  {side} source spread {spread_pct(fingers, side):.2f}% a finger")
+    unit = math.sqrt(sum(spread_pct(fingers, side) ** 2 for side in ("nmos", "pmos")) * (1 / UNIT_FINGERS + 1 / SINK_REF_FINGERS))
+    print(f"  UP against DN at 4 uA: {unit:.2f}% at one sigma")
 
     # print one line per device kind
-    print(f"{'device':24s} {'W um':>7s} {'L um':>6s} {'gm/ID':>6s} {'ID uA':>7s} {'fingers':>7s}")
+    print(f"{'device':24s} {'W um':>7s} {'L um':>6s} {'gm/ID':>6s} {'ID uA':>7s} {'copies':>7s}")
     for title, rows in (("lf_pump", pump_rows(fingers)), ("lf_bias", bias_rows(fingers))):
         print(title)
         for name, width, length, gm_id, current, copies in rows:
@@ -160,8 +177,9 @@ def main(tables):
     for name, width, length, ohms in bias_resistors():
         print(f"{name:24s} {width:7.2f} {length:6.1f} {'rppd':>6s} {ohms / 1e3:6.0f}k")
     print("lf_pump capacitors")
-    for name, device, width, length, farads in capacitor_rows():
-        print(f"{name:24s} {width:7.2f} {length:6.2f} {device:>9s} {farads * 1e15:6.1f}f")
+    for line, farads in DECOUPLING.items():
+        side_um = mim_side_um(farads)
+        print(f"{line + '_decouple':24s} {side_um:7.2f} {side_um:6.2f} {'cap_cmim':>9s} {farads * 1e15:6.1f}f")
 
 
 if __name__ == "__main__":

@@ -1,26 +1,17 @@
 """Drift measurement of the drift bench"""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from measure_deck import run_deck as run_case
+
 CASE = Path(__file__).parent / "cases" / "drift_ideal.spice"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+MEASURE = Path(__file__).parent.parent / "benches" / "drift_measure.spice"
 
 
 def run_deck(folder, params, circuit=True):
-    deck = folder / "drift.sp"
-    lines = ["ideal drift case", ".param " + " ".join(f"{name}={value}" for name, value in params.items())]
-    if circuit:
-        lines.append(f".include {CASE}")
-    else:
-        lines.append(f".include {CASE.parent.parent.parent / 'benches' / 'drift_measure.spice'}")
-    deck.write_text("\n".join(lines + [".end", ""]))
-    print(f"running ngspice on {params}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    return done.stdout, {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    return run_case(folder, "ideal drift case", params, CASE if circuit else MEASURE)
 
 
 def known(leak, caz, amp_offset=0, vhold=0.6):

@@ -1,28 +1,20 @@
 """Leakage measurement of the x_leakage bench"""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from measure_deck import run_deck as run_case
+
 CASE = Path(__file__).parent / "cases" / "x_leakage_ideal.spice"
 MEASURE = Path(__file__).parent.parent / "benches" / "x_leakage_measure.spice"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 NAMES = ("idle_pa", "disabled_pa", "pump_idle_pa", "pump_disabled_pa", "autozero_idle_pa",
          "autozero_disabled_pa", "x_leak_pa")
 
 
 def run_deck(folder, params, include=CASE):
-    deck = folder / "x_leakage.sp"
-    lines = ["ideal leakage case", ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
-             f".include {include}", ".end", ""]
-    deck.write_text("\n".join(lines))
-    print(f"running ngspice on {params}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    printed = {name for name, _ in FIGURE.findall(done.stdout)}
-    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-    return done.stdout, printed, figures
+    log, figures = run_case(folder, "ideal leakage case", params, include)
+    return log, set(figures), figures
 
 
 def known(pump_idle, pump_disabled, switches, vdd=1.2, reference=0.4):

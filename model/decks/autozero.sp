@@ -19,7 +19,7 @@ xbpump pump_on pump_on_src vdig 0 sg13g2_buf_1
 .include gates.spice
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
-xaz vdd 0 x n vout t vref az az_b sx sx_b st st_b lf_autozero
+xaz vdd 0 x n vout t vref az sx st st_b lf_autozero
 xwn n 0 cparasitic c=5f
 xwout vout 0 cparasitic c=10f
 vx x 0 {reference}

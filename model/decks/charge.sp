@@ -23,7 +23,7 @@ vrsel rsel 0 0
 
 * switch network as in lf_core
 .include gates.spice
-xaz vdd 0 x n vout t vref az az_b sx sx_b st st_b lf_autozero
+xaz vdd 0 x n vout t vref az sx st st_b lf_autozero
 xfilt vdd 0 x t tp rsel sr sr_b byp byp_b lf_filter
 cosc t 0 0.5p
 xwn n 0 cparasitic c=5f

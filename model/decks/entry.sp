@@ -22,7 +22,7 @@ vrsel rsel 0 0
 .include gates.spice
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
-xaz vdd 0 x n vout t vref az az_b sx sx_b st st_b lf_autozero
+xaz vdd 0 x n vout t vref az sx st st_b lf_autozero
 xfilt vdd 0 x t tp rsel sr sr_b byp byp_b lf_filter
 cosc t 0 0.5p
 xwx x 0 cparasitic c=20f

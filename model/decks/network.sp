@@ -14,8 +14,8 @@ voff off 0 0
 
 * WAKE copy with the pump disabled: x, t, the C_I island and n each on a source
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 wx off off off off ibias ipp ncas pcas lf_pump
-xaz_w vdd 0 wx wn wvout wt vref off on off on on off lf_autozero
+xpump vdd 0 wx off off off off ipp ncas pcas lf_pump
+xaz_w vdd 0 wx wn wvout wt vref off off on off lf_autozero
 xfilt_w vdd 0 wx wt wtp rsel off on off on lf_filter
 cosc_w wt 0 0.5p
 xwx_w wx 0 cparasitic c=20f
@@ -28,7 +28,7 @@ vn_w wn 0 dc {reference} ac 0
 vout_w wvout 0 {vhold}
 
 * HOLD copy: x on vref, the op-amp output at vref, t and the island on sources
-xaz_h vdd 0 hx hn hvout ht vref on off on off off on lf_autozero
+xaz_h vdd 0 hx hn hvout ht vref on on off on lf_autozero
 xfilt_h vdd 0 hx ht htp rsel off on off on lf_filter
 cosc_h ht 0 0.5p
 xwx_h hx 0 cparasitic c=20f

@@ -13,7 +13,7 @@ voff off 0 0
 
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
-xaz vdd 0 x n vout t vref on off on off off on lf_autozero
+xaz vdd 0 x n vout t vref on on off on lf_autozero
 xwn n 0 cparasitic c=5f
 xwout vout 0 cparasitic c=10f
 vx x 0 {reference}
