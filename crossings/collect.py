@@ -148,7 +148,7 @@ def render(runs, verdicts, tables, corners, made):
                                  corner.get("res", "typ"), corner.get("cap", "typ")] for corner in corners])
     failed = [[run["bench"], run["corner"], run["label"], re.sub(r";? see \S+$", "", run["fault"])]
               for run in runs if run["fault"] is not None]
-    missed = [verdict for verdict in verdicts if ", met " not in verdict]
+    missed = [verdict for verdict in verdicts if ", met " not in verdict and ", measured " not in verdict]
     text += ["Misses", "~~~~~~", ""]
     if missed:
         text += csv_table(["Verdict of signoff sim"], [[verdict] for verdict in missed])

@@ -16,10 +16,18 @@ CI. The run is not part of CI.
      - Blocks
      - Crossings
      - Parameters
-   * - pump
+   * - pump, pump_offset, pump_charge
      - lf_bias, lf_pump
      - all five
      - out at 0.35, 0.40 and 0.45 V, isel 0 and 1
+   * - first_pulse
+     - lf_bias, lf_pump
+     - all five
+     - isel 0 and 1
+   * - x_leakage
+     - lf_bias, lf_pump, lf_autozero
+     - all five
+     - isel 0 and 1
    * - increment
      - lf_core with the sequencer
      - all five
@@ -53,8 +61,8 @@ Run the crossings from the top of the repository::
     make crossings JOBS=3
 
 The target builds the sequencer, then runs ``signoff sim`` three times on
-``crossings/azlf_crossings.toml``, once for the single-block testbenches, once for pump and increment
-and once for wake. That configuration includes the sign-off configuration and adds the five crossings
+``crossings/azlf_crossings.toml``, once for the single-block testbenches, once for the pump testbenches,
+the leakage into x and increment, and once for wake. That configuration includes the sign-off configuration and adds the five crossings
 as corners, so every bench and row is the one that CI runs. It sits outside ``signoff/`` because CI runs
 every configuration there. Each call writes its command line and everything that ``signoff sim``
 prints to ``build/crossings/NAME.log``, and its runs to ``build/crossings/NAME/``.
@@ -85,7 +93,8 @@ miss in the pending list.
 Results
 -------
 
-The table below comes from one ``make crossings JOBS=5`` run on 2026-12-21 (11:37 UTC) on the circuits of
-this release, with the pump's parked inner nodes and the sequencer co-simulated on Verilator.
+The table below comes from one ``make crossings JOBS=8`` run on 2026-12-21 (17:31 UTC) on the circuits of
+this release, with the steered pump and the sequencer co-simulated on Verilator. Every row is met at every
+crossing.
 
 .. include:: crossings_table.rst

@@ -13,7 +13,7 @@ the phases against the reference clock.
 
     ibias -> [lf_bias] ==bias==> [lf_pump] <- up, dn, isel, pump_en
                                      |
-                                     x ---[S_x]--- vref          (3 pF to vss on x)
+                                     x ---[S_x]--- vref          (3.5 pF to vss on x)
                                      |
                   +------------------+--------------------------+
                   |                  |                +--[S_b]-150k--+
@@ -266,20 +266,23 @@ The proportional step I R_z exceeds the output range for a pulse longer than 200
 Charge pump
 -----------
 
-The pump switches its current sources at their sources. Between pulses every inner node of a leg sits at
-a defined level, so that each pulse of a train delivers the same charge as the first (the fourth pulse
-differs from the first by at most 0.02% in the run below). The node between each source and its cascode
-is parked on out, so that the charge that a pulse takes from it returns to out. A sink tail rests on that
-node and a source tail on vss. UP and DN are not timed alike: in simultaneous 2 ns pulses, as a phase
-detector gives in lock, the UP side delivers I times 1.25 to 1.59 ns more, because the charge that a sink
-tail and its fingers take from out at every pulse has no counterpart on the DN side. A multiplier locks
-with that static phase offset.
+The pump's current sources conduct all the time. A pulse steers a leg's current from a dump cascode to
+the out cascode, through a switch in the source of each, so the large sources neither charge nor
+discharge at an edge. Between pulses the source of the out cascode is parked on out, and the charge that
+it gives at turn-on returns to out at turn-off. Each pulse of a train therefore delivers the same charge
+as the first, and UP and DN are timed alike: in simultaneous 2 ns pulses, as a phase detector gives in
+lock, the net charge is within I times 0.2 ns at every corner, current and level (row pump_offset). A
+multiplier around the filter locks with no static phase offset of its own from the pump.
 
-The random mismatch of UP against DN is 11.3% at 3 sigma with 4 uA at the slow corner (ten samples),
-and 6.0 to 6.4% with 16 uA. The UP current passes one mirror from ibias and the DN current one NMOS
-crossing and one PMOS mirror, but the sink fingers are kept at 1.29 by 2 um, because larger ones hand so
-much channel charge to out that the pulse rows fail. Between pulses the pump sources up to 264 pA into x
-at the fast corner, and 3 to 8 pA at typical.
+The sources are sized for matching, because their area no longer costs pulse charge. UP against DN
+compares two pairs of mirrors, a PMOS one for DN and a PMOS crossing into an NMOS diode for UP, whose
+cascodes all drain near out, so the nominal mismatch stays within 0.5% and the random part within 3% at
+3 sigma (rows pump_mismatch and pump_mismatch_3sigma). The output resistance at 16 uA is at least 2 MOhm
+with out at 0.40 V, where the summing node sits. Between pulses the pump and the switches on x put at most
+40 pA into x at 85 C on the fast corner (row x_leakage), so the leakage moves vctrl by under 0.1 mV in
+the first 9 us of TRACK (row enable_step).
+
+Every leg steers its current in every phase, so the IP draws the same current in HOLD as in TRACK.
 
 TRACK length
 ------------

@@ -6,7 +6,9 @@ plan and working concrete cases through them by hand. A second reading of the pl
 C5) after the first circuits existed, a review of the first cut added four (W1 to W4), and a reading of the
 changed wake sequence against the specification and the plan added three (D1 to D3), a reading of
 the changed sequencer outputs added two (E1 and E2), a review of the built specification added seven
-(P1 to P7) and a review of the plan beyond the specification added five (N1 to N5). Each finding below is a failing case that the plan had, with the fix
+(P1 to P7), a review of the plan beyond the specification added five (N1 to N5), a review of the pump
+after its inner nodes were parked added six (Q1 to Q6) and a review of the steered pump's plan added five
+(S1 to S5). Each finding below is a failing case that the plan had, with the fix
 that the design carries and the run that covers it in this project. "CI" means that ``signoff run
 signoff/azlf.toml`` runs it at every landing.
 
@@ -227,9 +229,8 @@ signoff/azlf.toml`` runs it at every landing.
        wake testbench runs 9 us into TRACK at every corner, level and sample. The stop came from the
        clamped lines' charge sharing at the enable and is gone with them (see the design note on the wake
        testbench's reference node).
-     - The project's row enable_step (CI): met at typical and slow (at most 0.044 mV), missed at the fast
-       corner (-0.44 to -0.46 mV), where the leakage into x (the pump's PMOS junctions on out and the
-       gate of the S_x dummy) flows through R_z once S_b opens. Listed in signoff/pending.
+     - The project's rows enable_step and enable_step_rsel1 (CI). The leakage into x that kept enable_step
+       unmet at the fast corner is gone with Q3 and S1: -0.068 mV at worst there, -0.042 mV with rsel = 1.
    * - P2
      - serious
      - pump_mismatch_3sigma read 16% against 3%: the UP current passed three mirrors of single small
@@ -238,8 +239,8 @@ signoff/azlf.toml`` runs it at every landing.
        fingers and one PMOS mirror, and every finger is its own instance. The sigma of one finger pair
        was measured over samples first. Sources large enough for 1% of sigma hand so much channel charge
        to out that the pulse rows fail (N1), so the sink fingers stay small.
-     - pump_mismatch_3sigma (CI): 11.3% at slow, 4 uA, unmet after five recorded attempts (see the design
-       note on up/down mismatch over mismatch samples). Listed in signoff/pending.
+     - pump_mismatch_3sigma (CI): met once the sources stopped switching (Q2 and S2), -1.84 to +1.95%
+       over the three corners.
    * - P3
      - serious
      - The first pulse after enable carried 2% of its charge.
@@ -254,7 +255,7 @@ signoff/azlf.toml`` runs it at every landing.
        mid nodes, the source tails on vss (see the design note on pulses of a train).
      - The project's rows pump_memory_up and pump_memory_down (CI, at most 0.02%), pump_charge_up and
        pump_charge_down with the first and fourth pulse (CI), increments at the five crossings (make
-       crossings, see doc/crossings.rst).
+       crossings, see Crossings of the ranges).
    * - P5
      - moderate
      - With 500 us of HOLD at the fast corner the wake step reads 1.22 mV. The datasheet gives no longest
@@ -273,7 +274,7 @@ signoff/azlf.toml`` runs it at every landing.
      - The memory of P4 was the cause of that sign. With every node parked, the UP side is long by the
        charge that a sink tail and finger hand to out, about I times 1.3 ns at every corner. Five designs
        are recorded in the design note on the UP and DN timing offset.
-     - The project's row pump_offset (CI): 1.25 to 1.59 ns, unmet. Listed in signoff/pending.
+     - The project's row pump_offset (CI): met since the steered legs of Q1, -0.06 to +0.002 ns.
    * - N1
      - serious
      - Matched sources large enough for 1% of sigma hand so much channel charge to out that the increment
@@ -281,7 +282,8 @@ signoff/azlf.toml`` runs it at every landing.
      - The inner nodes got defined levels first. The channel charge that a sink finger leaves in out at every
        pulse still grows with its area: with 10.3 um2 fingers pump_offset read 2.4 to 3.4 ns and the 100 ns
        pulse at 16 uA sagged by 7%, so the sink fingers stay at 2.6 um2.
-     - pump_mismatch_3sigma, increments, pump_charge and pump_offset (CI); the crossings.
+     - pump_mismatch_3sigma, increments, pump_charge and pump_offset (CI); the crossings. The sources of
+       Q1 never switch, so their area no longer costs pulse charge.
    * - N2
      - serious
      - An rsel switch that is on leaks its gate current into the held island: 1.24 mV of droop with rsel = 1
@@ -305,5 +307,82 @@ signoff/azlf.toml`` runs it at every landing.
      - Once the pump and the switches are drawn, patches that edit only their SPICE cells no longer reach the
        rows.
      - Not in this change; the pump is still simulated from its schematic, and its planted fault edits the
-       cell only.
+       cell only. The fault was rewritten for the steered leg: the isel sink leg with five source fingers.
      - The faults check of signoff/azlf.toml (CI) still catches the pump fault.
+   * - Q1
+     - serious
+     - A sink source at a 0.40 V summing node is off only with no Vds, so its tail rests at out and each UP
+       pulse takes extra charge from out: pump_offset 1.25 to 1.59 ns, and in a closed multiplier loop a
+       locked phase offset of -1.29 ns.
+     - Steered legs: every source conducts all the time, and switches in the sources of an out cascode and
+       a dump cascode steer its current, with the out cascode's source parked on out between pulses (see
+       the design note on steered legs).
+     - pump_offset (CI): -0.06 to +0.002 ns over the corners, both currents and out at 0.35 to 0.45 V. The
+       edge charge of a 4 uA leg is -0.03 to -0.11 fC per 2 ns pulse pair.
+   * - Q2
+     - serious
+     - Switched sources large enough for 3% at 3 sigma hand their channel charge to out, so
+       pump_mismatch_3sigma stayed at 11.3%.
+     - The sources never switch and are sized by Pelgrom's law (sizing/pump.py), at 0.6% a 2 uA finger.
+     - pump_mismatch_3sigma (CI): -1.84 to +1.95%.
+   * - Q3
+     - serious
+     - About 0.38 nA flowed into x at 85 C, fast corner, so enable_step read -0.46 mV.
+     - The S_x dummy is gone (see the design note on the S_x dummy), the PMOS out cascodes sit in wells on
+       their sources, and the PMOS switches are 0.3 um a 4 uA leg.
+     - The project's row x_leakage (CI, pump and lf_autozero in TRACK): 16.8 pA at the fast corner.
+       enable_step and enable_step_rsel1 (CI). x_leakage at the crossings (make crossings).
+   * - Q4
+     - moderate
+     - The HOLD current was not stated, though a user of a duty-cycled multiplier reads it first.
+     - The wake testbench prints the supply current over HOLD.
+     - The project's report row hold_supply_current (CI, every corner), in the datasheet.
+   * - Q5
+     - moderate
+     - After 1 ms of HOLD at the fast corner the wake step read 2.46 mV at 0.4 V held.
+     - Not in this change; it belongs to the long hold of the drawn switches.
+     - None yet.
+   * - Q6
+     - minor
+     - The datasheet's block diagram gave 3 pF from x to vss, where the cell carries 3.5 pF.
+     - Corrected.
+     - Reading of the datasheet.
+   * - S1
+     - serious
+     - The steering leg of the trial still parked 22.6 um of PMOS edge on out and four park switches with
+       their gates at vdd, 145 to 205 pA at 85 C fast, and the S_x dummy added 113 pA.
+     - As Q3. The PMOS edges left on x and on the parked nodes are the drains of the out switches, 1.2 um,
+       and the four parks are 0.15 by 0.13 um. No balance of NMOS against PMOS junctions is used.
+     - x_leakage (CI, every corner and isel code) and at the five crossings, among them ff at 1.08 V
+       (make crossings).
+   * - S2
+     - serious
+     - The trial's nominal mismatch drifted to -2.3% at the fast corner once the references lost their
+       switch replicas.
+     - Every reference carries a conducting copy of the out switch, every source sees the Vds of a pump
+       source, and the UP current crosses from the PMOS source reference too, so that every cascode that
+       counts drains near out. The sink sources run at gm/ID 9 with 0.25 V of Vds.
+     - pump_mismatch (CI, -0.12 to +0.43% nominal), pump_mismatch_3sigma (CI), and the own rows
+       pump_rout_up and pump_rout_down (CI, 2 MOhm at 16 uA with out at 0.40 V).
+   * - S3
+     - moderate
+     - With live gate lines every leg steers its current in every phase, 32 uA more than the plan counted at
+       4 uA, and the noise work needs more.
+     - Every leg stays live. The IP draws 92.7 uA while tracking at typical, within the 125 uA that the
+       steered pump and the noise work share.
+     - supply_current (CI), hold_supply_current (CI).
+   * - S4
+     - minor
+     - In the trial the two switches of a leg were driven from a NAND and the inverter after it, so A floated
+       for an inverter delay at UP turn-on and DN turn-off.
+     - Both switch gates of a leg come through one pass gate or inverter and one inverter after the NAND, and
+       the last inverters are skewed so that the gates cross where both switches conduct.
+     - pump_offset (CI). A transient of the gates at the three corners, recorded in the design note on
+       steered legs: the UP gates cross at 0.79 V or more and the DN gates at 0.23 V or less.
+   * - S5
+     - moderate
+     - The trial left 0.17 to 0.51 fC per switched 2 uA finger, so a 1 uA leg with switches of that size
+       would read 0.17 to 0.5 ns of pump_offset.
+     - The edge charge is given in fC in the design note on steered legs: -0.03 to -0.11 fC per 2 ns pair at
+       4 uA, about 0.05 fC per 2 uA finger.
+     - pump_offset at the third range, with the third range.

@@ -7,8 +7,8 @@ at the same corner on the same netlists as the sign-off: the extracted op-amp co
 other cells. The transistor figure beside each row is the whole circuit with its sequencer (the wake
 testbench, nominal, no mismatch), run by the same command. Both come from ``make budget``, which runs
 ``signoff sim signoff/azlf.toml model`` at each corner. The table below comes from one ``make budget``
-run on 2026-12-21 (11:37 UTC) on the circuits of this release, with the pump's parked inner nodes and the
-sequencer co-simulated on Verilator.
+run on 2026-12-21 (17:45 UTC) on the circuits of this release, with the steered pump, S_x without a
+dummy and the sequencer co-simulated on Verilator.
 
 How the terms arise
 -------------------
@@ -41,8 +41,8 @@ Droop
 
 Pump leakage
   Leakage into x over WAKE from the disabled pump and the off switches, which the loop moves onto vctrl.
-  The pump's PMOS mid nodes are parked on out, so their junction leakage reaches x at 85 C, about 73 uV at
-  the fast corner.
+  The steered pump and lf_autozero put about 17 pA into x at 85 C on the fast corner, under 4 uV over
+  WAKE.
 
 Drift
   Leakage into n moves x while the loop tracks. It acts for 25 us between the first wake of the testbench
@@ -65,13 +65,14 @@ Reading the budget
 ------------------
 
 Injection grows with the held level, because S_t opens at hold entry with its NMOS and PMOS unequally
-driven, and it dominates at 0.8 V. The residual offset and the drift stay between 4 and 35 uV at every
-corner. Droop and the pump's leakage grow at the fast corner and 85 C and partly cancel. Every term lies
-far inside the specification's 2 mV.
+driven, and it dominates at 0.8 V. The residual offset and the drift stay between 3 and 39 uV at every
+corner. Droop grows at the fast corner and 85 C, where it is largest with 0.4 V held (0.13 mV), and the
+pump's leakage stays under 4 uV since the pump steers sources that never switch. Every term lies far
+inside the specification's 2 mV.
 
-The model is within 0.03 mV of the transistors at typical and fast, and 0.045 mV below them at the slow
-corner with 0.8 V held, where S_t and S_r conduct least. That remainder grows with the held level and is
-not explained yet.
+The model is within 0.027 mV of the transistors at typical and fast, and up to 0.054 mV below them at the
+slow corner with 0.8 V held, where S_t and S_r conduct least. That remainder grows with the held level and
+is not explained yet.
 
 The noise estimate, 0.44 to 0.60 mV at 3 sigma, is larger than any deterministic term. It stays inside the
 specification's 2 mV together with the worst transistor figure, but it would take most of the 1 mV

@@ -131,3 +131,17 @@ def test_failed_run_listed_once_among_misses(tmp_path):
     assert misses.count("run failed") == 0
     assert misses.count('"timestep too small"') == 0
     assert misses.count("ngspice: Error: timestep too small") == 1
+
+
+def test_report_row_is_no_miss(tmp_path):
+    report = "swing, measured on the schematic: 3 mV (no limit) at cold level=0.8; 4 values from -2.5 to 3"
+    text = good_log().replace("Not a sign-off.", f"row {report}\nNot a sign-off.")
+    _, runs, verdicts = read(text, tmp_path)
+    assert verdicts[-1] == report
+    corners = collect.read_corners(CASES / "small.toml", ROOT)
+    rendered = collect.render(runs, verdicts, collect.collect(runs), corners, "Made here.")
+    misses = rendered.split("Misses")[1].split("\nRows\n")[0]
+    rows = rendered.split("\nRows\n")[1]
+    assert "swing, measured" not in misses
+    assert "gain, missed" in misses
+    assert "swing, measured" in rows

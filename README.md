@@ -173,11 +173,11 @@ The filter places these requirements on the multiplier around it:
 
 ## Design choices
 
-Every resistor is rppd and every capacitor is cap_cmim. The filter network of C_I (30 pF), C_p (2 pF) and the 3.5 pF from x to vss takes 35.5 pF of the 40 pF that the specification allows it. C_az (8 pF), the 2.5 pF Miller capacitor of the op-amp and the pump's decoupling and compensation capacitors (15.5 pF) lie outside that bound. C_az is as large as the auto-zero loop's phase margin allows, because leakage into n moves the stored offset at I / C_az while the loop tracks.
+Every resistor is rppd and every capacitor is cap_cmim. The filter network of C_I (30 pF), C_p (2 pF) and the 3.5 pF from x to vss takes 35.5 pF of the 40 pF that the specification allows it. C_az (8 pF), the 2.5 pF Miller capacitor of the op-amp and the pump's decoupling of its cascode lines (3.75 pF) lie outside that bound. C_az is as large as the auto-zero loop's phase margin allows, because leakage into n moves the stored offset at I / C_az while the loop tracks.
 
-S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S_t leaves on t when it opens at hold entry stays on C_p through HOLD and returns at wake, so its channel is as short as the slow corner allows for 20 kOhm over 0.4 to 0.8 V. A minimum-length gate would not conduct in the middle of that range at the slow corner. S_b and its 150 kOhm resistor let t and C_I share what remains before the read, and the resistor keeps a zero in the loop while S_b is closed. The rsel switch keeps L = 1 um, and it opens with S_r at hold entry and closes with S_r in WAKE, because with both ends on the held island its gate would leak into the island. S_az and S_x are NMOS at 0.40 V, and S_az has no dummy on n, because a dummy held on through TRACK leaks gate current into C_az.
+S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S_t leaves on t when it opens at hold entry stays on C_p through HOLD and returns at wake, so its channel is as short as the slow corner allows for 20 kOhm over 0.4 to 0.8 V. A minimum-length gate would not conduct in the middle of that range at the slow corner. S_b and its 150 kOhm resistor let t and C_I share what remains before the read, and the resistor keeps a zero in the loop while S_b is closed. The rsel switch keeps L = 1 um, and it opens with S_r at hold entry and closes with S_r in WAKE, because with both ends on the held island its gate would leak into the island. S_az and S_x are NMOS at 0.40 V, and neither has a dummy, because a dummy held on through TRACK leaks gate current into C_az or x. S_x is the narrowest device that keeps 10 kOhm at the slow corner (0.5 by 0.3 um), and the charge it leaves on x at wake ends on C_I and C_p, about 0.03 mV.
 
-The pump switches its current sources at their sources, and every inner node of a leg sits at a defined level between pulses, so that each pulse of a train starts alike. The node between a source and its cascode is parked on out, so that the charge a pulse takes from it returns to out when the pulse ends. A sink tail rests on that node, because the sink source, whose gate lies 40 to 140 mV below out, is only off with no voltage across it. A source tail rests on vss, far below its gate, so that its PMOS junctions face no node on out. The gate lines stay live while pump_en is low, and pump_en gates only the switch decode, so the enable moves no bias line. The sink fingers mirror the ibias diode directly, and the DN current passes one NMOS crossing and one PMOS mirror. The sink fingers are small (1.29 by 2 um), because the channel charge of a sink finger ends in out at every pulse, so the random mismatch of UP against DN stays above its own row (see Results).
+The pump's current sources never switch. Each leg's sources feed one node, and a pulse steers their current from a dump cascode to the out cascode through a switch in the source of each, so the large sources neither charge nor discharge at an edge and each pulse of a train starts alike. Between pulses the source of the out cascode is parked on out, and the charge that it gives at turn-on returns to out at turn-off. The two gates of a leg come through paths of equal delay and cross where both switches conduct, so the node under them never floats. The sources are sized by Pelgrom's law (3.64 by 10 um NMOS, 4.03 by 6 um PMOS fingers of 2 uA), and their area costs no pulse charge. UP against DN compares two pairs of mirrors whose cascodes all drain near out: the DN legs mirror the PMOS source reference, and the UP legs an NMOS diode that eight more source fingers feed. The PMOS out cascodes sit in wells tied to their own sources, and the PMOS switches are narrow, so that little leaks into x at 85 C. The gate lines stay live while pump_en is low, and pump_en gates only the switch decode, so the enable moves no bias line. Every leg steers its current in every phase, which costs about 36 uA over a pump that only conducts during pulses.
 
 ## Repository
 

@@ -39,3 +39,7 @@ Charge error in percent, over vout = 0.35, 0.40 and 0.45 V, before the sink swit
 The 1% goal is not met. With 100 ns pulses the UP side keeps the charge that its tail takes from out after each pulse, which the ncas dip cannot offset without overshooting at 25 ns. Holding the PMOS tails at their gates also removed the PMOS switch leakage that used to offset the sink switch leakage at out, so the enabled, idle pump sank 6.3 nA at the fast corner with isel = 1. The note on leakage while enabled and idle (Charge pump: leakage while enabled and idle) covers the cause and the fix, together with the charge figures after it.
 
 The DC figures of the pump testbench are unchanged. Mismatch stays within 0.47% and the disabled leakage at most 103 pA at every corner. The sink output resistance at 16 uA stays at 2.1, 3.5 and 4.0 MOhm at 0.30, 0.40 and 0.50 V at typical.
+
+## Later change
+
+The source-switched legs that this note describes were replaced by steered legs on sources that never switch (see Charge pump: steered legs on sources that never switch). No source, gate line or tail moves at a pulse edge any more, and the compensation capacitors and the gate-line decoupling of this note are gone. The rows of this note stay met.

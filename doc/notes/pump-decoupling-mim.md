@@ -49,3 +49,7 @@ Worst value of each row over the three corners, both isel settings and out at 0.
 | increment_down | +5.58% | +4.21% | +5.56% |
 
 The pump's DC currents rise by about 0.02% at the fast corner, because the mirrors no longer supply gate current, and this accounts for most of the small rise of the UP figures there.
+
+## Later change
+
+The source-switched legs that this note describes were replaced by steered legs on sources that never switch (see Charge pump: steered legs on sources that never switch). No source, gate line or tail moves at a pulse edge any more, and the compensation capacitors and the gate-line decoupling of this note are gone. The rows of this note stay met.

@@ -24,3 +24,7 @@ The sink parking has since moved. Each sink switch is now a stacked pair, and th
 ## Gate lines no longer clamped
 
 The gate clamps were removed when the pump's inner nodes got defined levels between pulses (see Charge pump: pulses of a train that differ from the first). With pump_en low every switch is off through the decode, and each leg rests exactly as it does between pulses, so the disabled current equals the idle current. The source mid nodes are parked on out and the source tails on vss in both states.
+
+## Later change
+
+The source-switched legs that this note describes were replaced by steered legs on sources that never switch (see Charge pump: steered legs on sources that never switch). No source, gate line or tail moves at a pulse edge any more, and the compensation capacitors and the gate-line decoupling of this note are gone. The rows of this note stay met.

@@ -17,3 +17,7 @@ The clamps are gone. The gate lines stay live whenever the bias runs, and pump_e
 The first cut with live lines read -6 to -7% for that pulse at 16 uA at the fast corner, while the 25 ns pulses of pump_charge were within 2%. Eight sink fingers turning on at once drew their channel charge from the ibias line (3 pF) and from ncas, and the ibias diode, at 2 uA, needs about 140 ns to restore the line. The current sagged to 14.2 uA 10 ns into the pulse. A 25 ns pulse hides this, because its sag and the channel charge that a sink finger hands to out cancel.
 
 The ibias line now has 9 pF, the sink cascodes are 1 um long instead of 3 um (a ninth of the gate area on ncas), and the sink fingers are the small 1.29 by 2 um ones. The current stays within 1.1% of 16 uA through a 100 ns pulse at the fast corner, and first_pulse reads -0.1 to +1.3% there.
+
+## Later change
+
+The source-switched legs that this note describes were replaced by steered legs on sources that never switch (see Charge pump: steered legs on sources that never switch). No source, gate line or tail moves at a pulse edge any more, and the compensation capacitors and the gate-line decoupling of this note are gone. The rows of this note stay met.

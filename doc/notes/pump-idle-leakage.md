@@ -70,3 +70,7 @@ The DC figures of the pump testbench are unchanged. Mismatch stays between -0.14
 ## Later change
 
 The sink tails now rest on their mid nodes and the mid nodes on out, so the sink source has no Vds between pulses. The stacked switches and their foot parks stay, with minimum-length halves. The PMOS mid nodes are parked on out too, and the gate and junction leakage of the PMOS devices on them, mostly at the cascode drains, is what remains at out: 190 to 260 pA at the fast corner, larger than before, because a floating mid node used to rise until its leakage fell. The PMOS cascodes are 0.5 um long to keep that small.
+
+## Later change
+
+The source-switched legs that this note describes were replaced by steered legs on sources that never switch (see Charge pump: steered legs on sources that never switch). No source, gate line or tail moves at a pulse edge any more, and the compensation capacitors and the gate-line decoupling of this note are gone. The rows of this note stay met.

@@ -47,3 +47,7 @@ The sink finger sets the spread, because it runs at gm/ID 12 to 15 to fit the st
 ## Status
 
 The row stays unmet at 11.3% (attempt 5). A closing design needs matched current sources that are not switched, so that their area costs no pulse charge, which a source-switched pump does not allow, or a trim.
+
+## Later change
+
+The steered legs of the design note "Charge pump: steered legs on sources that never switch" keep their sources on, so their area costs no pulse charge. They are sized by Pelgrom's law from the spreads above, at 0.6% a finger, and pump_mismatch_3sigma reads -1.84 to +1.95% over the three corners, both currents and out at 0.35 to 0.45 V, so the row is met.

@@ -11,3 +11,7 @@ With a 0.2 V drop and cascodes of L = 2 um, the sink gave 4 MOhm at 0.40 V but o
 The drop under ncas was lowered to 0.15 V (xrncas, 150 kOhm at 1 uA) and the sink cascodes were lengthened to L = 3 um at gm/ID 20. The sink now keeps 2.1 MOhm at 0.30 V, 3.5 MOhm at 0.40 V and 4.0 MOhm at 0.50 V at the typical corner. The cost is headroom for the sink sources at the slow corner, where they keep about 20 mV above their saturation voltage with 0.35 V at out. Because the reference source sees the same Vds, this does not disturb the up/down match.
 
 You can repeat the check with a plain DC sweep of the held output from 0.2 to 0.7 V with up high and isel high, reading 1 / (dI/dV).
+
+## Later change
+
+The steered pump (see Charge pump: steered legs on sources that never switch) has NMOS cascodes of 4.38 by 1 um at gm/ID 22 over sources with 0.25 V of Vds. The pump testbench prints rout_up_mohm and rout_dn_mohm from out 5 mV either side, and the own rows pump_rout_up and pump_rout_down judge 2 MOhm at 16 uA with out at 0.40 V. At the fast corner the UP side reads 1.5, 2.9 and 3.5 MOhm at 0.35, 0.40 and 0.45 V.

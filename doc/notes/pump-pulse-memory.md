@@ -27,3 +27,7 @@ Typical corner, out at 0.35 to 0.45 V, fourth pulse minus first pulse (before: p
 | 16 uA | 0.1% | under 0.01% | 6.9% | under 0.02% |
 
 Parking the source mid nodes on pcas instead removed the memory too, but the charge that the nodes needed at each turn-on was lost to pcas, 4.3% at 4 uA and 17.8% at 16 uA. Parking the source tails on out as well gave the best balance of UP and DN timing, but the PMOS gate and junction leakage of the tails then reached out, 500 to 630 pA at the fast corner, against pump_idle_leakage's 500 pA.
+
+## Later change
+
+The source-switched legs that this note describes were replaced by steered legs on sources that never switch (see Charge pump: steered legs on sources that never switch). No source, gate line or tail moves at a pulse edge any more, and the compensation capacitors and the gate-line decoupling of this note are gone. The rows of this note stay met.

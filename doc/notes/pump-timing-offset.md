@@ -23,3 +23,7 @@ With every inner node parked, the net charge of a pair is the charge that each s
 ## Status
 
 pump_offset stays unmet at 1.25 to 1.59 ns, the size of the offset found in the review of the built design but now with UP long instead of DN, and constant pulse to pulse. The excess is nearly the same time at both currents and every corner, which is what a fixed charge-balancing element would need, but none was found that does not either add a term in V_out or vdd, or bring PMOS leakage into out.
+
+## Later change
+
+The source-switched legs were replaced by steered legs on sources that never switch (see Charge pump: steered legs on sources that never switch). No tail rests at out any more, and pump_offset reads -0.06 to +0.002 ns over the three corners, both currents and out at 0.35 to 0.45 V, so the row is met.

@@ -41,3 +41,5 @@ The row is missed at the fast corner and stands in signoff/pending. The dummy on
 ## Later change
 
 The S_x dummy is gone, and S_x is 0.5 by 0.3 um (see Auto-zero: gate leakage of the S_x dummy). lf_autozero now puts -0.13 pA into x at the fast corner, and enable_step reads -0.30 to -0.32 mV there (-0.18 to -0.19 mV with rsel = 1), from the pump's 225 pA alone.
+
+With the steered pump (see Charge pump: steered legs on sources that never switch) the pump puts 16.9 pA into x at the fast corner, and enable_step reads -0.045 to -0.068 mV there (-0.024 to -0.042 mV with rsel = 1, own row enable_step_rsel1), so both rows are met. Both figures come from nominal wake runs at the fast corner on the schematic with the extracted op-amp core.
