@@ -282,7 +282,30 @@ with out at 0.40 V, where the summing node sits. Between pulses the pump and the
 40 pA into x at 85 C on the fast corner (row x_leakage), so the leakage moves vctrl by under 0.1 mV in
 the first 9 us of TRACK (row enable_step).
 
-Every leg steers its current in every phase, so the IP draws the same current in HOLD as in TRACK.
+Supply current
+--------------
+
+Every leg of the pump steers its current in every phase, so the IP draws the same current in HOLD as in
+TRACK. The TRACK figures come from the current testbench (typical from the sign-off run of the results
+below, slow and fast from ``signoff sim signoff/azlf.toml current`` at those corners on 2026-12-21), and
+the HOLD figures from the row hold_supply_current of the sign-off run, all with the extracted op-amp core
+and the bias reference included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TRACK
+     - HOLD
+   * - typ_1p20V_25C
+     - 92.7 uA
+     - 92.9 uA
+   * - slow_1p08V_m40C
+     - 91.6 uA
+     - 91.9 uA
+   * - fast_1p32V_85C
+     - 94.0 uA
+     - 94.2 uA
 
 TRACK length
 ------------
@@ -292,8 +315,8 @@ appears whole in the next wake step. You should keep each stretch of TRACK withi
 which hold the drift within 0.3 mV at any held level. A longer stretch needs a short pass through HOLD to
 re-zero.
 
-The drift rates come from the drift testbench in the sign-off run of 2026-12-21 that started at 11:09
-UTC (``signoff run signoff/azlf.toml``), on the extracted op-amp core. The lengths are rounded down.
+The drift rates come from the drift testbench in the sign-off run of the results below, on the extracted
+op-amp core. The lengths are rounded down.
 
 .. list-table::
    :header-rows: 1
@@ -303,24 +326,25 @@ UTC (``signoff run signoff/azlf.toml``), on the extracted op-amp core. The lengt
      - Longest TRACK for 0.3 mV
    * - typ_1p20V_25C
      - 0.55 mV/ms
-     - 540 us
+     - 550 us
    * - slow_1p08V_m40C
      - 0.20 mV/ms
      - 1,500 us
    * - fast_1p32V_85C
-     - 1.59 mV/ms
-     - 180 us
+     - 1.57 mV/ms
+     - 190 us
 
 Results
 -------
 
-Every figure in this table comes from the sign-off run of 2026-12-21 that started at 11:09 UTC
-(``signoff run signoff/azlf.toml``), on the circuits of this release, with the sequencer co-simulated on
-Verilator. The run covers the corners typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V,
--40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). Rows with mismatch use ten
-fixed-seed samples and are judged at the mean plus and minus three sigma. The source says whether a
-figure rests on the extracted op-amp core or on the schematic alone. Rows marked stretch gate nothing.
-The rows from phases_gap on are the project's own, and the others are those of the specification.
+Every figure in this table comes from the sign-off run of one ``.ci/run`` on a clean clone of commit
+0e6c8e6, which started on 2026-12-21 at 17:55 UTC (``signoff run signoff/azlf.toml``), on the circuits
+of this release, with the sequencer co-simulated on Verilator. The run covers the corners typ_1p20V_25C
+(tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V,
+85 C, passives bcs). Rows with mismatch use ten fixed-seed samples and are judged at the mean plus and
+minus three sigma. The source says whether a figure rests on the extracted op-amp core or on the
+schematic alone. Rows marked stretch gate nothing. The rows from phases_gap on are the project's own, and
+the others are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -335,31 +359,31 @@ The rows from phases_gap on are the project's own, and the others are those of t
    * - function_typical
      - wake step at 0.6 V, whole circuit with sequencer
      - within 2 mV
-     - 0.085 mV, typical
+     - 0.112 mV, typical
      - extracted core
      - met
    * - function
      - the same at every corner
      - within 2 mV
-     - 0.125 mV, fast
+     - 0.229 mV, fast
      - extracted core
      - met
    * - wake_step
      - wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma
      - within 2 mV
-     - 0.226 mV, fast, 0.8 V
+     - 0.327 mV, fast, 0.8 V
      - extracted core
      - met
    * - wake_step_stretch
      - the same, stretch
      - within 1 mV
-     - 0.226 mV, fast, 0.8 V
+     - 0.327 mV, fast, 0.8 V
      - extracted core
      - met
    * - offset_before_autozero
      - op-amp offset stored on C_az, 3 sigma
      - reported
-     - -8.9 to 9.4 mV, slow
+     - -8.8 to 8.6 mV, slow
      - extracted core
      - reported
    * - offset_after_autozero
@@ -383,49 +407,49 @@ The rows from phases_gap on are the project's own, and the others are those of t
    * - opamp_phase_margin
      - loop margin in TRACK, WAKE and with S_b closed
      - at least 55 deg
-     - 63.0 deg, fast
+     - 62.9 deg, fast
      - extracted core
      - met
    * - autozero_phase_margin
      - margin in unity feedback through S_az
      - at least 55 deg
-     - 61.5 deg, fast
+     - 63.5 deg, fast
      - extracted core
      - met
    * - pump_mismatch
      - up against down current, 0.35 to 0.45 V
      - within 3%
-     - -1.58%, fast
+     - 0.43%, fast
      - schematic
      - met
    * - increment_up
      - rise per eight UP pulses against 8 I t / C
      - within 5%
-     - 4.5%, fast, isel 1
+     - 3.4%, fast, isel 0
      - extracted core
      - met
    * - increment_down
      - fall per eight DN pulses against 8 I t / C
      - within 5%
-     - 4.8%, fast, isel 0
+     - 3.6%, fast, isel 0
      - extracted core
      - met
    * - supply_current
      - supply current while tracking
      - at most 200 uA
-     - 57.0 uA, typical
+     - 92.7 uA, typical
      - extracted core
      - met
    * - input_noise
      - input noise at 1 MHz, .noise estimate
      - at most 25 nV/rtHz (stretch)
-     - 46.4 nV/rtHz, fast
+     - 46.6 nV/rtHz, fast
      - extracted core
      - missed
    * - model_agreement
      - model minus transistors, wake step
      - within 0.5 mV
-     - -0.020 mV, typical
+     - -0.027 mV, typical
      - model against extracted core
      - met
    * - sequencer_bench, sequencer_reset
@@ -455,7 +479,7 @@ The rows from phases_gap on are the project's own, and the others are those of t
    * - switch_ron_az, switch_ron_x
      - on-resistance of S_az and S_x at 0.40 V
      - at most 10 kOhm
-     - 3.4, 5.5 kOhm, slow
+     - 3.4, 9.1 kOhm, slow
      - schematic
      - met
    * - switch_ron_t
@@ -467,31 +491,43 @@ The rows from phases_gap on are the project's own, and the others are those of t
    * - drift_rate
      - drift of the stored offset while tracking
      - within 3 mV/ms
-     - 1.59 mV/ms, fast
+     - 1.57 mV/ms, fast
      - extracted core
      - met
    * - pump_mismatch_3sigma
      - up against down current over ten mismatch samples, 3 sigma
      - within 3%
-     - 11.3%, slow, isel 0
+     - 1.96%, slow, isel 1
      - schematic
-     - missed
+     - met
+   * - pump_rout_up, pump_rout_down
+     - output resistance at 16 uA with out at 0.40 V
+     - at least 2 MOhm
+     - 2.9 MOhm, fast (UP)
+     - schematic
+     - met
    * - pump_disabled_leakage
      - pump output current with pump_en low
      - within 0.5 nA
-     - 264 pA, fast
+     - 21 pA, fast
      - schematic
      - met
    * - pump_idle_leakage
      - enabled pump output current between pulses
      - within 0.5 nA
-     - 264 pA, fast
+     - 21 pA, fast
+     - schematic
+     - met
+   * - x_leakage
+     - current into x at 0.40 V from the pump and the switches in TRACK
+     - within 40 pA
+     - 16.4 pA, fast
      - schematic
      - met
    * - pump_charge_up, pump_charge_down
      - charge of the first and fourth 0.4 pC pulse of a train
      - within 5%
-     - 3.3%, fast (UP), -3.7%, slow (DN)
+     - 1.5%, fast (UP), 1.2%, fast (DN)
      - schematic
      - met
    * - pump_memory_up, pump_memory_down
@@ -503,21 +539,21 @@ The rows from phases_gap on are the project's own, and the others are those of t
    * - pump_offset
      - net charge of simultaneous 2 ns UP and DN pulses over I
      - within 0.2 ns
-     - 1.59 ns, fast
+     - -0.061 ns, fast
      - schematic
-     - missed
+     - met
    * - first_pulse
      - 100 ns UP pulse one cycle after the enable against I t
      - within 5%
-     - 1.2%, fast
+     - 1.4%, fast
      - schematic
      - met
-   * - enable_step
-     - vctrl 9 us into TRACK minus the wake read
+   * - enable_step, enable_step_rsel1
+     - vctrl 9 us into TRACK minus the wake read, rsel 0 and 1
      - within 0.1 mV
-     - -0.46 mV, fast, 0.8 V
+     - -0.068 mV, fast, 0.8 V
      - extracted core
-     - missed
+     - met
    * - hold_droop_rsel1
      - hold_droop with rsel = 1
      - within 0.5 mV
@@ -527,26 +563,29 @@ The rows from phases_gap on are the project's own, and the others are those of t
    * - wake_step_rsel1
      - wake step with rsel = 1, no mismatch
      - within 2 mV
-     - 0.48 mV, fast, 0.8 V
+     - 0.58 mV, fast, 0.8 V
      - extracted core
      - met
+   * - hold_supply_current
+     - supply current in HOLD, 0.6 V held
+     - reported
+     - 94.2 uA, fast
+     - extracted core
+     - reported
 
-Four rows are missed in this run. pump_mismatch_3sigma reaches 11.3% at 3 sigma with 4 uA at the slow
-corner, because the pump's sink fingers stay small (see Charge pump). pump_offset reads 1.25 to 1.59 ns, the UP
-side long at every corner, current and level. enable_step reads -0.44 to -0.46 mV at the fast corner,
-from about 0.38 nA of leakage into x that flows through R_z once S_b opens, and at most 0.044 mV at the
-other corners. input_noise is a stretch row and gates nothing.
+Every row that gates is met in this run. input_noise is a stretch row and gates nothing.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, and its devices are silent in transient runs. The model therefore
 estimates the noise of the wake step from a .noise analysis of the op-amp in HOLD, as the noise that S_az
-samples at each of the two auto-zeros. ``make budget`` gives 3 sigma of the wake step from that noise as
-0.52 mV at typical, 0.44 mV at the slow corner and 0.60 mV at the fast corner, at every held level. Most
-of it is the op-amp's noise in the auto-zero bandwidth, because kT/C of C_az alone is 23 uV at typical.
+samples at each of the two auto-zeros. One ``make budget`` run (2026-12-21, 17:45 UTC) gives 3 sigma of
+the wake step from that noise as 0.52 mV at typical, 0.44 mV at the slow corner and 0.60 mV at the fast
+corner, at every held level. Most of it is the op-amp's noise in the auto-zero bandwidth, because kT/C of
+C_az alone is 23 uV at typical.
 The transient runs of the results are noiseless, so their wake-step figures do not contain this noise.
-Added to the worst transistor figure, 0.23 mV, the estimate stays inside the 2 mV of the specification
+Added to the worst transistor figure, 0.33 mV, the estimate stays inside the 2 mV of the specification
 but takes most of the 1 mV stretch limit.
 
 Figures

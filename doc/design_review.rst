@@ -54,9 +54,8 @@ signoff/azlf.toml`` runs it at every landing.
        compliance, so the increment came out 15 to 55% short.
      - Every pulse carries 0.4 pC (100 ns at 4 uA, 25 ns at 16 uA), UP from 0.45 V and DN from 0.75 V.
      - increment_up and increment_down at both currents and every corner (CI). The bench prints the extremes
-       of x and vout, and voids both figures when x leaves 0.30 to 0.50 V. increment_down is met since
-       the PMOS compensation of the pump was set for the pulses of a train (3.98% at typical, isel = 1),
-       and misses only at the crossing ff, 1.32 V, 85 C with wcs passives (6.5%), listed in signoff/pending.
+       of x and vout, and voids both figures when x leaves 0.30 to 0.50 V. With the steered pump both rows
+       read at most 3.6% over the corners (fast, isel = 0) and 3.0% at the five crossings (make crossings).
    * - R5
      - serious
      - In TRACK, n and x have no DC path, so the operating point was set by gmin and the broken-loop gain

@@ -23,30 +23,30 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/azlf.toml` on 2026-12-21 (started 11:09 UTC, on the circuits, benches and model of this commit, with the sequencer co-simulated on Verilator). It covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+The figures below come from the `signoff run signoff/azlf.toml` of one `.ci/run` on a clean clone of commit 0e6c8e6 (2026-12-21, started 17:55 UTC, on the circuits, benches and model of this release, with the sequencer co-simulated on Verilator). It covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.085 mV | (typical only) | extracted core | met |
-| function | the same at every corner | within 2 mV | 0.085 mV | 0.125 mV, fast | extracted core | met |
-| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 0.194 mV at 0.8 V | 0.226 mV, fast, 0.8 V | extracted core | met |
-| wake_step_stretch | the same | within 1 mV (stretch) | 0.194 mV | 0.226 mV | extracted core | met |
-| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -8.7 to 9.2 mV | -8.9 to 9.4 mV, slow | extracted core | reported |
-| offset_after_autozero | x minus vref in TRACK, 3 sigma | reported | 0.15 to 0.18 mV | 0.25 mV, fast | extracted core | reported |
+| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.112 mV | (typical only) | extracted core | met |
+| function | the same at every corner | within 2 mV | 0.112 mV | 0.229 mV, fast | extracted core | met |
+| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 0.220 mV at 0.8 V | 0.327 mV, fast, 0.8 V | extracted core | met |
+| wake_step_stretch | the same | within 1 mV (stretch) | 0.220 mV | 0.327 mV | extracted core | met |
+| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -8.5 to 8.3 mV | -8.8 to 8.6 mV, slow | extracted core | reported |
+| offset_after_autozero | x minus vref in TRACK, 3 sigma | reported | 0.14 to 0.18 mV | 0.25 mV, fast | extracted core | reported |
 | hold_droop | change of t' over 50 us of HOLD, fast corner | within 0.5 mV | (fast only) | 0.10 mV at 0.4 V | extracted core | met |
 | opamp_gain | op-amp DC gain in the loop | at least 66 dB | 82.1 dB | 79.4 dB, slow, 0.8 V | extracted core | met |
-| opamp_phase_margin | loop margin in TRACK, WAKE and with S_b closed | at least 55 deg | 65.9 deg | 63.0 deg, fast | extracted core | met |
-| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 67.3 deg | 61.5 deg, fast | extracted core | met |
-| pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.35 to -0.65% | -1.58%, fast | schematic | met |
-| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 1.6% (isel 0), 3.1% (isel 1) | 4.5%, fast, isel 1 | extracted core | met |
-| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 1.3% (isel 0), -1.7% (isel 1) | 4.8%, fast, isel 0 | extracted core | met |
-| supply_current | supply current while tracking | at most 200 uA | 57.0 uA | (typical only) | extracted core | met |
-| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 41.4 nV/rtHz | 46.4 nV/rtHz, fast | extracted core | missed, gates nothing |
-| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.010 to -0.020 mV | (typical only) | model against extracted core | met |
+| opamp_phase_margin | loop margin in TRACK, WAKE and with S_b closed | at least 55 deg | 65.9 deg | 62.9 deg, fast | extracted core | met |
+| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 70.3 deg | 63.5 deg, fast | extracted core | met |
+| pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.04 to 0.14% | 0.43%, fast | schematic | met |
+| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 0.9 to 1.3% | 3.4%, fast, isel 0 | extracted core | met |
+| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 1.1 to 1.4% | 3.6%, fast, isel 0 | extracted core | met |
+| supply_current | supply current while tracking | at most 200 uA | 92.7 uA | (typical only) | extracted core | met |
+| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 41.5 nV/rtHz | 46.6 nV/rtHz, fast | extracted core | missed, gates nothing |
+| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.016 to -0.027 mV | (typical only) | model against extracted core | met |
 | sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | 0, 0 | (no corner) | RTL | met |
 | sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.294 ns slow, 0.124 ns fast (hold) | routed layout | met |
 
-`signoff run signoff/opamp_core.toml` judges the drawn core alone. In the CI run of commit 6828eda it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must. The core did not change here.
+`signoff run signoff/opamp_core.toml` judges the drawn core alone. In the same CI run it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must. The core did not change here.
 
 The project adds rows of its own for the budgets of the architecture, from the same run:
 
@@ -54,21 +54,25 @@ The project adds rows of its own for the budgets of the architecture, from the s
 |---|---|---|---|---|---|---|
 | phases_gap | least gap between ordered switch edges | at least 5 ns | 19.5 ns | 18.3 ns, fast | schematic | met |
 | phases_reset_bypass | S_b gate while a reset hits TRACK | at most 0.2 V | 0.1 mV | 0.1 mV | schematic | met |
-| switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 1.9, 3.4 kOhm | 3.4, 5.5 kOhm, slow | schematic | met |
+| switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 1.9, 4.7 kOhm | 3.4, 9.1 kOhm, slow | schematic | met |
 | switch_ron_t | on-resistance of S_t over 0.4 to 0.8 V | at most 20 kOhm | 6.7 kOhm | 16.7 kOhm, slow | schematic | met |
-| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.55 mV/ms | 1.59 mV/ms, fast | extracted core | met |
-| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -8.4 to 9.4% | 11.3%, slow, isel 0 | schematic | missed, pending |
-| pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | 3 to 8 pA | 264 pA, fast | schematic | met |
-| pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | 3 to 8 pA | 264 pA, fast | schematic | met |
-| pump_charge_up, pump_charge_down | charge of the first and fourth 0.4 pC pulse of a train into a held output | within 5% | 0.5 to 2.4%, -2.9 to 0.1% | 3.3% fast (UP), -3.7% slow (DN) | schematic | met |
+| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.55 mV/ms | 1.57 mV/ms, fast | extracted core | met |
+| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -1.53 to 1.68% | 1.96%, slow, isel 1 | schematic | met |
+| pump_rout_up, pump_rout_down | output resistance at 16 uA with out at 0.40 V | at least 2 MOhm | 5.1, 12.8 MOhm | 2.9 MOhm, fast (UP) | schematic | met |
+| pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | 0.3 to 1.3 pA | 21 pA, fast | schematic | met |
+| pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | 0.3 to 1.3 pA | 21 pA, fast | schematic | met |
+| x_leakage | current into x at 0.40 V from the pump and lf_autozero in TRACK | within 40 pA | 0.6 pA | 16.4 pA, fast | schematic | met |
+| pump_charge_up, pump_charge_down | charge of the first and fourth 0.4 pC pulse of a train into a held output | within 5% | -0.03 to 0.41%, 0.11 to 0.34% | 1.5% fast (UP), 1.2% fast (DN) | schematic | met |
 | pump_memory_up, pump_memory_down | fourth pulse of a train minus the first, over I t | within 1% | within 0.02% | within 0.02% | schematic | met |
-| pump_offset | net charge of simultaneous 2 ns UP and DN pulses over I, first and fourth pair | within 0.2 ns | 1.34 to 1.46 ns | 1.59 ns, fast | schematic | missed, pending |
-| first_pulse | 100 ns UP pulse one cycle after the enable against I t | within 5% | -0.8 to 0.7% | 1.2%, fast | schematic | met |
-| enable_step | vctrl 9 us into TRACK minus the wake read, up and dn low | within 0.1 mV | -0.03 to -0.04 mV | -0.46 mV, fast, 0.8 V | extracted core | missed, pending |
+| pump_offset | net charge of simultaneous 2 ns UP and DN pulses over I, first and fourth pair | within 0.2 ns | -0.03 to -0.003 ns | -0.061 ns, fast, isel 1 | schematic | met |
+| first_pulse | 100 ns UP pulse one cycle after the enable against I t | within 5% | 0.3% | 1.4%, fast | schematic | met |
+| enable_step | vctrl 9 us into TRACK minus the wake read, up and dn low | within 0.1 mV | -0.008 to -0.026 mV | -0.068 mV, fast, 0.8 V | extracted core | met |
+| enable_step_rsel1 | enable_step with rsel = 1 | within 0.1 mV | -0.009 to -0.011 mV | -0.042 mV, fast, 0.8 V | extracted core | met |
 | hold_droop_rsel1 | hold_droop with rsel = 1 | within 0.5 mV | (fast only) | 0.10 mV at 0.4 V | extracted core | met |
-| wake_step_rsel1 | wake step with rsel = 1, no mismatch | within 2 mV | 0.43 mV at 0.8 V | 0.48 mV, fast, 0.8 V | extracted core | met |
+| wake_step_rsel1 | wake step with rsel = 1, no mismatch | within 2 mV | 0.46 mV at 0.8 V | 0.58 mV, fast, 0.8 V | extracted core | met |
+| hold_supply_current | supply current of the IP in HOLD, 0.6 V held | reported | 92.9 uA | 94.2 uA, fast | extracted core | reported |
 
-One wake run takes 47 to 70 s of one core, depending on the load of the machine. The spec group of this sign-off run took 1,486 s on 8 cores, and its three planted faults are each caught: a pump leg one unit short, C_az drawn 7.3 um square instead of 73 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Every row that is missed stands in signoff/pending, which CI prints.
+The spec group of this sign-off run took 1,122 s on 8 cores and the whole `.ci/run` 1,278 s. Its three planted faults are each caught: the isel sink leg of the pump one source finger short, C_az drawn 7.3 um square instead of 73 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Both configurations end with SIGNOFF PASS, and signoff/pending lists nothing.
 
 ## Model
 
@@ -76,11 +80,11 @@ model/wake.py gives the wake step as the sum of its causes, from block simulatio
 
 | Corner | Model at 0.4, 0.6, 0.8 V | Transistors at 0.4, 0.6, 0.8 V | Noise, 3 sigma (estimate) |
 |---|---|---|---|
-| typ_1p20V_25C | -0.002, 0.073, 0.169 mV | 0.007, 0.085, 0.189 mV | 0.52 mV |
-| slow_1p08V_m40C | 0.017, 0.050, 0.098 mV | 0.022, 0.076, 0.143 mV | 0.44 mV |
-| fast_1p32V_85C | 0.049, 0.131, 0.233 mV | 0.052, 0.125, 0.216 mV | 0.60 mV |
+| typ_1p20V_25C | 0.018, 0.094, 0.190 mV | 0.035, 0.112, 0.217 mV | 0.52 mV |
+| slow_1p08V_m40C | 0.030, 0.061, 0.107 mV | 0.040, 0.094, 0.161 mV | 0.44 mV |
+| fast_1p32V_85C | 0.134, 0.217, 0.319 mV | 0.156, 0.229, 0.322 mV | 0.60 mV |
 
-Both columns come from one `make budget` run on the circuits of this release (2026-12-21, 11:37 UTC). The transistor figures are nominal, without mismatch. The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
+Both columns come from one `make budget` run on the circuits of this release (2026-12-21, 17:45 UTC). The transistor figures are nominal, without mismatch. The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
 
 model/loop_margin.py gives the phase and gain margins of the sampled multiplier loop for the four pairings of isel and rsel, with R_z, C_I and C_p measured at res and cap wcs, typ and bcs. The datasheet (doc/datasheet.rst) tabulates them, with the main curves that doc/plots.py draws from a sign-off run.
 
@@ -167,9 +171,17 @@ The filter places these requirements on the multiplier around it:
 
 | Corner | Drift | Longest TRACK for 0.3 mV |
 |---|---|---|
-| typ_1p20V_25C | 0.55 mV/ms | 540 us |
+| typ_1p20V_25C | 0.55 mV/ms | 550 us |
 | slow_1p08V_m40C | 0.20 mV/ms | 1,500 us |
-| fast_1p32V_85C | 1.59 mV/ms | 180 us |
+| fast_1p32V_85C | 1.57 mV/ms | 190 us |
+
+The IP draws the same supply current in HOLD as in TRACK, because every leg of the pump steers its current in every phase. The TRACK figures come from the current testbench (the typical one from the CI run of the Results, slow and fast from `signoff sim signoff/azlf.toml current` at those corners, 2026-12-21), the HOLD figures from the row hold_supply_current of the CI run, all with the extracted op-amp core and the bias reference included.
+
+| Corner | TRACK | HOLD |
+|---|---|---|
+| typ_1p20V_25C | 92.7 uA | 92.9 uA |
+| slow_1p08V_m40C | 91.6 uA | 91.9 uA |
+| fast_1p32V_85C | 94.0 uA | 94.2 uA |
 
 ## Design choices
 

@@ -14,7 +14,7 @@ The charge that the dummy saves is small. Once S_t has closed, x is a virtual gr
 
 ## Fix
 
-The dummy was removed, and S_x is now 0.5 by 0.3 um, the narrowest device at the shortest channel of its range that keeps 10 kOhm at 0.40 V on the slow corner. That halves the charge and the diffusion edge on x. The port sx_b of lf_autozero stays, unconnected inside the cell, so that no instance changes.
+The dummy was removed, and S_x is now 0.5 by 0.3 um, the narrowest device at the shortest channel of its range that keeps 10 kOhm at 0.40 V on the slow corner. That halves the charge and the diffusion edge on x. The ports sx_b and az_b of lf_autozero are gone, because neither drives a device in the cell since the dummies went. lf_phases still makes both, for its own edge ordering.
 
 | On x in lf_autozero | Before | After |
 |---|---|---|
@@ -60,3 +60,5 @@ droop_mv did not change by more than 0.0001 mV. It reads 0.0043, 0.0022 and 0.00
 The step rose by 0.018 mV at slow, 0.027 mV at typical and 0.060 mV at the fast corner. The charge of S_x accounts for 0.012, 0.019 and 0.029 mV of that (0.44, 0.62 and 0.83 fC on 35.2, 32 and 28.8 pF). At the fast corner the dummy's 113 pA no longer pulls vctrl down through WAKE either, which fits the larger rest there, though no run separated the two. Over ten mismatch samples at the fast corner with 0.8 V held, wake_step reads 0.272 and 0.280 mV at the mean minus and plus 3 sigma (`signoff sim signoff/azlf.toml wake --corner fast_1p32V_85C --at vhold=0.8`), within 2 mV and the 1 mV of the stretch row. enable_step improved by a third at the fast corner, where it is still missed, now from the pump's 225 pA alone. It is met at typical and slow.
 
 The other rows on the switch network, after the change: switch_ron_x reads 9.13 kOhm at slow_1p08V_m40C (5.52 before), and S_az and S_t are unchanged. autozero_phase_margin reads 70.3, 77.2 and 63.7 degrees at typical, slow and fast (67.3, 73.0 and 61.5 before). model_agreement reads -0.027 to -0.016 mV at typical (`signoff sim signoff/azlf.toml model --corner typ_1p20V_25C --samples 0`).
+
+The steered pump that came after (see Charge pump: steered legs on sources that never switch) puts 16 pA into x at the fast corner, and enable_step is met there.

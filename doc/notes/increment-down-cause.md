@@ -88,3 +88,7 @@ At the crossing sf, 1.20 V, 25 C, increment_down falls from 6.4% to 4.9% with is
 ## Later change
 
 The memory of the mid nodes is gone, because every inner node of the pump now sits at a defined level between pulses (see Charge pump: pulses of a train that differ from the first). The first and later pulses of a train agree within 0.05%, and the compensation is set for all of them at once. The capacitance that the testbench reads is unchanged.
+
+## Later change
+
+The pump no longer switches its sources, and its compensation capacitors are gone (see Charge pump: steered legs on sources that never switch). With the steered pump both increments read at most 3.6% at the three corners (fast, isel = 0, CI run of 2026-12-21) and 3.0% at the five crossings (make crossings of 2026-12-21).

@@ -18,3 +18,7 @@ Attempt 4 also brought the slow corner in, at +1.9% / +1.4% with isel = 0 and +0
 ## Fifth attempt
 
 The excess came from the pump's memory between the pulses of a train, and from a testbench C about 1% high (see Increment: why the DN figure reads high with isel = 1). The PMOS compensation had been set on a first pulse, so the later pulses of a train carried too much charge. Lowering it from 5 to 4.5 fF a finger brings increment_down to 3.98% at typical, 1.57% slow and 2.73% fast with isel = 1, while pump_charge_down reads -4.00% at worst, within its 5%. The row is met with about 1% of margin. At the crossing ff, 1.32 V, 85 C with wcs capacitors it still reads 6.5%.
+
+## Later change
+
+The pump no longer switches its sources, and its compensation capacitors are gone (see Charge pump: steered legs on sources that never switch). With the steered pump both increments read at most 3.6% at the three corners (fast, isel = 0, CI run of 2026-12-21) and 3.0% at the five crossings (make crossings of 2026-12-21).
