@@ -13,8 +13,7 @@ NAMES = ("idle_pa", "disabled_pa", "pump_idle_pa", "pump_disabled_pa", "autozero
 
 
 def run_deck(folder, params, include=CASE):
-    log, figures = run_case(folder, "ideal leakage case", params, include)
-    return log, set(figures), figures
+    return run_case(folder, "ideal leakage case", params, include)
 
 
 def known(pump_idle, pump_disabled, switches, vdd=1.2, reference=0.4):
@@ -23,7 +22,7 @@ def known(pump_idle, pump_disabled, switches, vdd=1.2, reference=0.4):
 
 
 def test_currents_into_x_read_back(tmp_path):
-    _, _, figures = run_deck(tmp_path, known("25p", "5p", "12p"))
+    _, figures = run_deck(tmp_path, known("25p", "5p", "12p"))
     assert figures["pump_idle_pa"] == pytest.approx(25.0, rel=1e-3)
     assert figures["pump_disabled_pa"] == pytest.approx(5.0, rel=1e-3)
     assert figures["autozero_idle_pa"] == pytest.approx(12.0, rel=1e-3)
@@ -34,7 +33,7 @@ def test_currents_into_x_read_back(tmp_path):
 
 
 def test_currents_out_of_x_read_back(tmp_path):
-    _, _, figures = run_deck(tmp_path, known("-4p", "-60p", "-3p", vdd=1.32))
+    _, figures = run_deck(tmp_path, known("-4p", "-60p", "-3p", vdd=1.32))
     assert figures["pump_idle_pa"] == pytest.approx(-4.0, rel=1e-3)
     assert figures["pump_disabled_pa"] == pytest.approx(-60.0, rel=1e-3)
     assert figures["autozero_idle_pa"] == pytest.approx(-3.0, rel=1e-3)
@@ -44,38 +43,38 @@ def test_currents_out_of_x_read_back(tmp_path):
 
 
 def test_larger_disabled_magnitude_wins(tmp_path):
-    _, _, figures = run_deck(tmp_path, known("10p", "-60p", "10p"))
+    _, figures = run_deck(tmp_path, known("10p", "-60p", "10p"))
     assert figures["idle_pa"] == pytest.approx(20.0, rel=1e-3)
     assert figures["disabled_pa"] == pytest.approx(-50.0, rel=1e-3)
     assert figures["x_leak_pa"] == pytest.approx(-50.0, rel=1e-3)
 
 
 def test_larger_idle_magnitude_wins(tmp_path):
-    _, _, figures = run_deck(tmp_path, known("-60p", "10p", "10p"))
+    _, figures = run_deck(tmp_path, known("-60p", "10p", "10p"))
     assert figures["idle_pa"] == pytest.approx(-50.0, rel=1e-3)
     assert figures["disabled_pa"] == pytest.approx(20.0, rel=1e-3)
     assert figures["x_leak_pa"] == pytest.approx(-50.0, rel=1e-3)
 
 
 def test_missing_circuit_is_void(tmp_path):
-    log, printed, _ = run_deck(tmp_path, {"vdd": 1.2, "reference": 0.4}, include=MEASURE)
+    log, figures = run_deck(tmp_path, {"vdd": 1.2, "reference": 0.4}, include=MEASURE)
     assert "the pump is missing" in log
-    assert printed.isdisjoint(NAMES)
+    assert figures.keys().isdisjoint(NAMES)
 
 
 def test_missing_share_is_void(tmp_path):
-    log, printed, _ = run_deck(tmp_path, known("25p", "5p", 0))
+    log, figures = run_deck(tmp_path, known("25p", "5p", 0))
     assert "lf_autozero is missing" in log
-    assert printed.isdisjoint(NAMES)
+    assert figures.keys().isdisjoint(NAMES)
 
 
 def test_garbled_reference_fails(tmp_path):
-    _, printed, _ = run_deck(tmp_path, known("25p", "5p", "12p", reference="O.4"))
-    assert printed.isdisjoint(NAMES)
+    _, figures = run_deck(tmp_path, known("25p", "5p", "12p", reference="O.4"))
+    assert figures.keys().isdisjoint(NAMES)
 
 
 def test_missing_supply_fails(tmp_path):
     params = known("25p", "5p", "12p")
     del params["vdd"]
-    _, printed, _ = run_deck(tmp_path, params)
-    assert printed.isdisjoint(NAMES)
+    _, figures = run_deck(tmp_path, params)
+    assert figures.keys().isdisjoint(NAMES)
