@@ -21,15 +21,17 @@ iref vdd ibias 2u
 vref vref_src 0 {reference}
 rref vref_src vref 200
 vsel sel_src 0 0
-xbisel isel_pin sel_src vdig 0 sg13g2_buf_1
-xbrsel rsel_pin sel_src vdig 0 sg13g2_buf_1
+xbisel1 isel1_pin sel_src vdig 0 sg13g2_buf_1
+xbisel0 isel0_pin sel_src vdig 0 sg13g2_buf_1
+xbrsel1 rsel1_pin sel_src vdig 0 sg13g2_buf_1
+xbrsel0 rsel0_pin sel_src vdig 0 sg13g2_buf_1
 
 * blocks in HOLD, S_az and S_x on, S_t and S_r off
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 x 0 0 isel_pin 0 ipp ncas pcas lf_pump
+xpump vdd 0 x 0 0 isel1_pin isel0_pin 0 ipp ncas pcas lf_pump
 xamp vdd 0 vref ni vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref vdd vdd 0 vdd lf_autozero
-xfilt vdd 0 x t tp rsel_pin 0 vdd 0 vdd lf_filter
+xfilt vdd 0 x t tp rsel1_pin rsel0_pin 0 vdd 0 vdd lf_filter
 cosc t 0 0.5p
 xwx x 0 cparasitic c=20f
 xwn n 0 cparasitic c=5f

@@ -28,10 +28,10 @@ xboff off 0 vdig 0 sg13g2_buf_1
 
 * blocks as in lf_core, S_t and S_r on, S_b off, pump enabled and idle
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 x off off off on ipp ncas pcas lf_pump
+xpump vdd 0 x off off off off on ipp ncas pcas lf_pump
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout vctrl vref off off on off lf_autozero
-xfilt vdd 0 x vctrl tp off on off off on lf_filter
+xfilt vdd 0 x vctrl tp off off on off off on lf_filter
 cosc vctrl 0 0.5p
 
 * estimated wire loads as in lf_core

@@ -22,7 +22,7 @@ vdn dn_in 0 0
 .tran 5n {tpulse+1.7u} 0 10n
 
 .control
-save vdd up pump_en isel vhold#branch
+save vdd up pump_en isel1 isel0 vhold#branch
 
 * Turn the fixture's enable into a step at tenable, because the fixture holds it high.
 alter @ven[pwl] = [ 0 0 $&tenable 0 $&tenabled $&supply ]
@@ -33,8 +33,9 @@ run
 let half = v(vdd)[0] / 2
 meas tran enable_at when v(pump_en)=$&half rise=1
 let enable_to_pulse_us = (tpulse - enable_at) * 1e6
-let selected = v(isel)[0] gt half
-let current = 4e-6 * (1 + 3 * selected)
+let low = v(isel1)[0] gt half
+let selected = v(isel0)[0] gt half
+let current = 1e-6 * low + 4e-6 * (1 + 3 * selected) * (1 - low)
 
 * read the width at the pump pin
 meas tran width_up trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1

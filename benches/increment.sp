@@ -15,9 +15,9 @@ control-voltage increment per known UP and DN sequence
 .include sequencer.spice
 .param vdd=1.2 isel=0
 .param tref=6.25u tfirst=34.4u
-.param tpulse={0.4p/(4u*(1+3*isel))}
+.param tpulse={0.4p/(isel >= 2 ? 1u : 4u*(1+3*isel))}
 * last pulse plus twelve R_z C_p at the selected R_z
-.param tread={tfirst+7*tref+12*2p*1.3meg/(1+isel)}
+.param tread={tfirst+7*tref+12*2p*(isel >= 2 ? 2.6meg : 1.3meg/(1+isel))}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -35,9 +35,12 @@ xseq vdd 0 clk_ref rst_n sleep hold sr_on pump_on ready lf_sequencer_ams
 vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 0.5u 0 0.502u {vdd})
 xbrst rst_n rst_src vdig 0 sg13g2_buf_1
 xbslp sleep 0 vdig 0 sg13g2_buf_1
-vsel sel_src 0 {isel*vdd}
-xbisel isel_pin sel_src vdig 0 sg13g2_buf_1
-xbrsel rsel_pin sel_src vdig 0 sg13g2_buf_1
+vsel1 sel1_src 0 {floor(isel/2)*vdd}
+vsel0 sel0_src 0 {(isel-2*floor(isel/2))*vdd}
+xbisel1 isel1_pin sel1_src vdig 0 sg13g2_buf_1
+xbisel0 isel0_pin sel0_src vdig 0 sg13g2_buf_1
+xbrsel1 rsel1_pin sel1_src vdig 0 sg13g2_buf_1
+xbrsel0 rsel0_pin sel0_src vdig 0 sg13g2_buf_1
 
 * eight pulses, away from the clock edges
 vpulse pulse_src 0 pulse(0 {vdd} {tfirst} 1n 1n {tpulse} {tref} 8)
@@ -47,18 +50,18 @@ xbidle1 dn1 0 vdig 0 sg13g2_buf_1
 xbidle2 up2 0 vdig 0 sg13g2_buf_1
 
 * UP copy from 0.45 V, DN copy from 0.75 V
-xup vdd 0 ibias1 vref up1 dn1 isel_pin rsel_pin hold sr_on pump_on vctrl1 lf_core
-xdn vdd 0 ibias2 vref up2 dn2 isel_pin rsel_pin hold sr_on pump_on vctrl2 lf_core
+xup vdd 0 ibias1 vref up1 dn1 isel1_pin isel0_pin rsel1_pin rsel0_pin hold sr_on pump_on vctrl1 lf_core
+xdn vdd 0 ibias2 vref up2 dn2 isel1_pin isel0_pin rsel1_pin rsel0_pin hold sr_on pump_on vctrl2 lf_core
 cosc1 vctrl1 0 0.5p
 cosc2 vctrl2 0 0.5p
-.ic v(vctrl1)=0.45 v(xup.tp)=0.45 v(xup.xfilt.ci)=0.45 v(xup.xfilt.rmid)=0.45 v(xup.x)=0.4 v(xup.n)=0.4 v(xup.vout)=0.4
-.ic v(vctrl2)=0.75 v(xdn.tp)=0.75 v(xdn.xfilt.ci)=0.75 v(xdn.xfilt.rmid)=0.75 v(xdn.x)=0.4 v(xdn.n)=0.4 v(xdn.vout)=0.4
+.ic v(vctrl1)=0.45 v(xup.tp)=0.45 v(xup.xfilt.ci)=0.45 v(xup.x)=0.4 v(xup.n)=0.4 v(xup.vout)=0.4
+.ic v(vctrl2)=0.75 v(xdn.tp)=0.75 v(xdn.xfilt.ci)=0.75 v(xdn.x)=0.4 v(xdn.n)=0.4 v(xdn.vout)=0.4
 
 * feedback capacitance copy, S_r closed and R_z halved so that C_I charges within the run
 * Its switch gates run from the bench supply, so that its step current carries nothing of the IP.
 vcx cx 0 0.4
 vct ct 0 pwl(0 0.5 1u 0.5 1.01u 0.6)
-xfc vdig 0 cx ct ctp vdig vdig 0 0 vdig lf_filter
+xfc vdig 0 cx ct ctp 0 vdig vdig 0 0 vdig lf_filter
 
 * Use KLU, because the default solver finds no operating point for this deck at fs.
 .option klu
@@ -66,13 +69,15 @@ xfc vdig 0 cx ct ctp vdig vdig 0 0 vdig lf_filter
 .tran 5n {tread+1u} 0 20n
 
 .control
-save vdig vctrl1 vctrl2 up1 dn2 isel_pin rsel_pin xup.x xdn.x xup.vout xdn.vout i(vct)
+save vdig vctrl1 vctrl2 up1 dn2 isel1_pin isel0_pin rsel1_pin rsel0_pin xup.x xdn.x xup.vout xdn.vout i(vct)
 run
 let vth = v(vdig)[0] / 2
-let selected = v(isel_pin)[0] gt vth
-let current = 4e-6 * (1 + 3 * selected)
-let halved = v(rsel_pin)[0] gt vth
-let rzc = 2e-12 * 1.3e6 / (1 + halved)
+let low = v(isel1_pin)[0] gt vth
+let selected = v(isel0_pin)[0] gt vth
+let current = 1e-6 * low + 4e-6 * (1 + 3 * selected) * (1 - low)
+let long = v(rsel1_pin)[0] gt vth
+let short = v(rsel0_pin)[0] gt vth
+let rzc = 2e-12 * (2.6e6 * long + 1.3e6 / (1 + short) * (1 - long))
 
 * feedback capacitance from the step charge
 * The C_I branch settles as one exponential on top of the junction leakage of the copy, so the leakage

@@ -17,20 +17,24 @@ op-amp loop gain and phase margin with pump and filter
 * supplies and selects
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
-visel isel_src 0 {isel*vdd}
-xbisel isel_pin isel_src vdig 0 sg13g2_buf_1
-vrsel rsel_src 0 {rsel*vdd}
-xbrsel rsel_pin rsel_src vdig 0 sg13g2_buf_1
+visel1 isel1_src 0 {floor(isel/2)*vdd}
+visel0 isel0_src 0 {(isel-2*floor(isel/2))*vdd}
+xbisel1 isel1_pin isel1_src vdig 0 sg13g2_buf_1
+xbisel0 isel0_pin isel0_src vdig 0 sg13g2_buf_1
+vrsel1 rsel1_src 0 {floor(rsel/2)*vdd}
+vrsel0 rsel0_src 0 {(rsel-2*floor(rsel/2))*vdd}
+xbrsel1 rsel1_pin rsel1_src vdig 0 sg13g2_buf_1
+xbrsel0 rsel0_pin rsel0_src vdig 0 sg13g2_buf_1
 
 * TRACK copy, S_r and S_t on
 iref_track vdd track_ibias 2u
 vref_track track_vref_src 0 {reference}
 rref_track track_vref_src track_vref 200
 xbias_track vdd 0 track_ibias track_iop track_ipp track_ncas track_pcas lf_bias
-xpump_track vdd 0 track_x 0 0 isel_pin 0 track_ipp track_ncas track_pcas lf_pump
+xpump_track vdd 0 track_x 0 0 isel1_pin isel0_pin 0 track_ipp track_ncas track_pcas lf_pump
 xamp_track vdd 0 track_vref track_ni track_vout track_iop lf_opamp_core
 xaz_track vdd 0 track_x track_n track_vout track_t track_vref 0 0 vdd 0 lf_autozero
-xfilt_track vdd 0 track_x track_t track_tp rsel_pin vdd 0 0 vdd lf_filter
+xfilt_track vdd 0 track_x track_t track_tp rsel1_pin rsel0_pin vdd 0 0 vdd lf_filter
 cosc_track track_t 0 0.5p
 xwx_track track_x 0 cparasitic c=20f
 xwn_track track_n 0 cparasitic c=5f
@@ -50,10 +54,10 @@ iref_wake vdd wake_ibias 2u
 vref_wake wake_vref_src 0 {reference}
 rref_wake wake_vref_src wake_vref 200
 xbias_wake vdd 0 wake_ibias wake_iop wake_ipp wake_ncas wake_pcas lf_bias
-xpump_wake vdd 0 wake_x 0 0 isel_pin 0 wake_ipp wake_ncas wake_pcas lf_pump
+xpump_wake vdd 0 wake_x 0 0 isel1_pin isel0_pin 0 wake_ipp wake_ncas wake_pcas lf_pump
 xamp_wake vdd 0 wake_vref wake_ni wake_vout wake_iop lf_opamp_core
 xaz_wake vdd 0 wake_x wake_n wake_vout wake_t wake_vref 0 0 vdd 0 lf_autozero
-xfilt_wake vdd 0 wake_x wake_t wake_tp rsel_pin 0 vdd 0 vdd lf_filter
+xfilt_wake vdd 0 wake_x wake_t wake_tp rsel1_pin rsel0_pin 0 vdd 0 vdd lf_filter
 cosc_wake wake_t 0 0.5p
 xwx_wake wake_x 0 cparasitic c=20f
 xwn_wake wake_n 0 cparasitic c=5f
@@ -74,10 +78,10 @@ iref_settle vdd settle_ibias 2u
 vref_settle settle_vref_src 0 {reference}
 rref_settle settle_vref_src settle_vref 200
 xbias_settle vdd 0 settle_ibias settle_iop settle_ipp settle_ncas settle_pcas lf_bias
-xpump_settle vdd 0 settle_x 0 0 isel_pin 0 settle_ipp settle_ncas settle_pcas lf_pump
+xpump_settle vdd 0 settle_x 0 0 isel1_pin isel0_pin 0 settle_ipp settle_ncas settle_pcas lf_pump
 xamp_settle vdd 0 settle_vref settle_ni settle_vout settle_iop lf_opamp_core
 xaz_settle vdd 0 settle_x settle_n settle_vout settle_t settle_vref 0 0 vdd 0 lf_autozero
-xfilt_settle vdd 0 settle_x settle_t settle_tp rsel_pin vdd 0 vdd 0 lf_filter
+xfilt_settle vdd 0 settle_x settle_t settle_tp rsel1_pin rsel0_pin vdd 0 vdd 0 lf_filter
 cosc_settle settle_t 0 0.5p
 xwx_settle settle_x 0 cparasitic c=20f
 xwn_settle settle_n 0 cparasitic c=5f

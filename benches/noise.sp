@@ -23,15 +23,17 @@ iref vdd ibias 2u
 vref vref_src 0 dc {reference} ac 1
 rref vref_src vref 200
 vsel sel_src 0 0
-xbisel isel_pin sel_src vdig 0 sg13g2_buf_1
-xbrsel rsel_pin sel_src vdig 0 sg13g2_buf_1
+xbisel1 isel1_pin sel_src vdig 0 sg13g2_buf_1
+xbisel0 isel0_pin sel_src vdig 0 sg13g2_buf_1
+xbrsel1 rsel1_pin sel_src vdig 0 sg13g2_buf_1
+xbrsel0 rsel0_pin sel_src vdig 0 sg13g2_buf_1
 
 * blocks in TRACK, S_r and S_t on
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 x 0 0 isel_pin 0 ipp ncas pcas lf_pump
+xpump vdd 0 x 0 0 isel1_pin isel0_pin 0 ipp ncas pcas lf_pump
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref 0 0 vdd 0 lf_autozero
-xfilt vdd 0 x t tp rsel_pin vdd 0 0 vdd lf_filter
+xfilt vdd 0 x t tp rsel1_pin rsel0_pin vdd 0 0 vdd lf_filter
 cosc t 0 0.5p
 xwx x 0 cparasitic c=20f
 xwn n 0 cparasitic c=5f
@@ -58,7 +60,7 @@ noise v(vout) vref lin 1 1meg 1meg 1
 setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
 let vn = inoise_spectrum * 1e9
-let zero_resistor = sqrt(noise1.onoise_n.xfilt.xrz1.nr1^2 + noise1.onoise_n.xfilt.xrz2.nr1^2) / gain * 1e9
+let zero_resistor = sqrt(noise1.onoise_n.xfilt.xrz1.nr1^2 + noise1.onoise_n.xfilt.xrz2.nr1^2 + noise1.onoise_n.xfilt.xrz3.nr1^2 + noise1.onoise_n.xfilt.xrz4.nr1^2) / gain * 1e9
 echo "rz_noise_nv = $&zero_resistor"
 
 * fail the figure when rppd is silent or vout is off vctrl

@@ -1,7 +1,7 @@
 * pump_charge: charge per UP and DN pulse, first and later pulses of a train
 
 .param vdd=1.2 vout=0.4 isel=0
-.param width={0.4p/(4u*(1+3*isel))}
+.param width={0.4p/(isel >= 2 ? 1u : 4u*(1+3*isel))}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -15,13 +15,14 @@ vdn dn_in 0 pulse(0 {vdd} 25.5u 1n 1n {width} 6.25u 4)
 .tran 1n 50.5u 0 5n
 
 .control
-save vdd up dn isel vhold#branch
+save vdd up dn isel1 isel0 vhold#branch
 run
 
 * read the selected current and the widths at the pump pins
 let half = v(vdd)[0] / 2
-let selected = v(isel)[0] gt half
-let current = 4e-6 * (1 + 3 * selected)
+let low = v(isel1)[0] gt half
+let selected = v(isel0)[0] gt half
+let current = 1e-6 * low + 4e-6 * (1 + 3 * selected) * (1 - low)
 meas tran width_up trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
 meas tran width_dn trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
 

@@ -13,13 +13,14 @@ vdn dn_in 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 2n 6.25u 4)
 .tran 0.1n 25.5u 0 5n
 
 .control
-save vdd isel vhold#branch
+save vdd isel1 isel0 vhold#branch
 run
 
 * read the selected current
 let half = v(vdd)[0] / 2
-let selected = v(isel)[0] gt half
-let current = 4e-6 * (1 + 3 * selected)
+let low = v(isel1)[0] gt half
+let selected = v(isel0)[0] gt half
+let current = 1e-6 * low + 4e-6 * (1 + 3 * selected) * (1 - low)
 
 * integrate the net output charge over the first and the last pair, each with the decay after it
 * The current before the first pair is taken off, so that idle leakage does not count.

@@ -31,7 +31,7 @@ vt_x t_x 0 0.4
 * S_r (t' to t), rsel low
 vr_t r_t 0 {level}
 vr_tp r_tp 0 {level+1m}
-xfilt vdd 0 r_x r_t r_tp off on off off on lf_filter
+xfilt vdd 0 r_x r_t r_tp off off on off off on lf_filter
 vr_x r_x 0 0.4
 
 .control

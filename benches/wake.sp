@@ -1,6 +1,6 @@
 wake step of the auto-zeroed loop filter
 * The operating point is taken in HOLD, with the op-amp in unity feedback, x, n and vout preset to
-* vref and t, t' and the resistor nodes to vhold by .ic. Reset keeps HOLD, and the run goes through
+* vref and t, t' and the node of C_I to vhold by .ic. Reset keeps HOLD, and the run goes through
 * WAKE, TRACK, PUMP_OFF, eight cycles of HOLD (50 us), WAKE and 9 us of TRACK with the pump enabled
 * and up and dn low. The offset is auto-zeroed in the first HOLD, so every figure is read after a real
 * auto-zero. The supply current in HOLD is averaged from 3 us after the second hold entry to wake.
@@ -10,7 +10,7 @@ wake step of the auto-zeroed loop filter
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../cells/lf_top.spice
-.param vdd=1.2 vhold=0.6 rsel=0
+.param vdd=1.2 vhold=0.6 rsel=0 isel=0
 .param tref=6.25u tsleep_on=14u tsleep_off=72u
 
 * supplies and references
@@ -30,16 +30,21 @@ vslp slp_src 0 pwl(0 0 {tsleep_on} 0 {tsleep_on+2n} {vdd} {tsleep_off} {vdd} {ts
 xbslp sleep slp_src vdig 0 sg13g2_buf_1
 xbup up 0 vdig 0 sg13g2_buf_1
 xbdn dn 0 vdig 0 sg13g2_buf_1
-xbisel isel 0 vdig 0 sg13g2_buf_1
-vrsel rsel_src 0 {rsel*vdd}
-xbrsel rsel rsel_src vdig 0 sg13g2_buf_1
+visel1 isel1_src 0 {floor(isel/2)*vdd}
+visel0 isel0_src 0 {(isel-2*floor(isel/2))*vdd}
+xbisel1 isel1 isel1_src vdig 0 sg13g2_buf_1
+xbisel0 isel0 isel0_src vdig 0 sg13g2_buf_1
+vrsel1 rsel1_src 0 {floor(rsel/2)*vdd}
+vrsel0 rsel0_src 0 {(rsel-2*floor(rsel/2))*vdd}
+xbrsel1 rsel1 rsel1_src vdig 0 sg13g2_buf_1
+xbrsel0 rsel0 rsel0_src vdig 0 sg13g2_buf_1
 
 * filter and oscillator input
-xtop vdd 0 ibias vref up dn isel rsel clk_ref rst_n sleep vctrl ready lf_top
+xtop vdd 0 ibias vref up dn isel1 isel0 rsel1 rsel0 clk_ref rst_n sleep vctrl ready lf_top
 cosc vctrl 0 0.5p
 
 * held nodes start at the held level
-.ic v(vctrl)={vhold} v(xtop.xcore.tp)={vhold} v(xtop.xcore.xfilt.ci)={vhold} v(xtop.xcore.xfilt.rmid)={vhold} v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4 v(xtop.xcore.vout)=0.4
+.ic v(vctrl)={vhold} v(xtop.xcore.tp)={vhold} v(xtop.xcore.xfilt.ci)={vhold} v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4 v(xtop.xcore.vout)=0.4
 
 * TRACK begins at 94.75 us, so the run ends 50 ns after the enable read.
 .tran 5n 103.8u 0 100n

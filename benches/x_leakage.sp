@@ -30,13 +30,15 @@ xopamp_diode iop iop vdd vdd sg13_lv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u
 vhigh high_src 0 {vdd}
 xbon on high_src vdig 0 sg13g2_buf_1
 xboff off 0 vdig 0 sg13g2_buf_1
-visel isel_src 0 {isel*vdd}
-xbisel isel isel_src vdig 0 sg13g2_buf_1
+visel1 isel1_src 0 {floor(isel/2)*vdd}
+visel0 isel0_src 0 {(isel-2*floor(isel/2))*vdd}
+xbisel1 isel1 isel1_src vdig 0 sg13g2_buf_1
+xbisel0 isel0 isel0_src vdig 0 sg13g2_buf_1
 xbenable pump_en enable_in vdig 0 sg13g2_buf_1
 
 * blocks as in lf_core, S_t on, S_x and S_az off, up and dn low
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 x_pump off off isel pump_en ipp ncas pcas lf_pump
+xpump vdd 0 x_pump off off isel1 isel0 pump_en ipp ncas pcas lf_pump
 xaz vdd 0 x_switches n vout vctrl vref off off on off lf_autozero
 cosc vctrl 0 0.5p
 

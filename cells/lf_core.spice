@@ -6,17 +6,17 @@
 .include lf_filter.spice
 .include lf_phases.spice
 
-.subckt lf_core vdd vss ibias vref up dn isel rsel hold sr_on pump_on vctrl
+.subckt lf_core vdd vss ibias vref up dn isel1 isel0 rsel1 rsel0 hold sr_on pump_on vctrl
 
 * switch phases
 xphase vdd vss hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en lf_phases
 
 * bias, pump, op-amp, switches, filter
 xbias vdd vss ibias iop ipp ncas pcas lf_bias
-xpump vdd vss x up dn isel pump_en ipp ncas pcas lf_pump
+xpump vdd vss x up dn isel1 isel0 pump_en ipp ncas pcas lf_pump
 xamp vdd vss vref n vout iop lf_opamp_core
 xaz vdd vss x n vout vctrl vref az sx st st_b lf_autozero
-xfilt vdd vss x vctrl tp rsel sr sr_b byp byp_b lf_filter
+xfilt vdd vss x vctrl tp rsel1 rsel0 sr sr_b byp byp_b lf_filter
 
 * estimated wire loads between blocks
 * Analog nets are short runs beside the capacitor array; the gate and bias lines cross the block.

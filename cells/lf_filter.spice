@@ -1,5 +1,5 @@
 * lf_filter: zero resistor, integrating and hold capacitors
-.subckt lf_filter vdd vss x t tp rsel sr sr_b byp byp_b
+.subckt lf_filter vdd vss x t tp rsel1 rsel0 sr sr_b byp byp_b
 
 * integrating capacitor, 4 x 7.5 pF, bottom plates on the summing node
 xci1 ci x cap_cmim w=70.7u l=70.7u ; C_I = 30 pF sets the integrator gain with the pump current
@@ -14,28 +14,48 @@ xcp t x cap_cmim w=36.5u l=36.5u ; C_p = 2 pF, the pole at 15 times the zero
 * Holds x within about 0.1 V while a 16 uA pulse outruns the op-amp, so the pump keeps its compliance.
 xcx x vss cap_cmim w=48.3u l=48.3u ; 3.5 pF
 
-* zero resistor, two equal halves of 650 kOhm
-xrz1 ci rmid vss rppd w=0.5u l=1250u ; 2500 squares at 260 Ohm
-xrz2 rmid tp vss rppd w=0.5u l=1250u
+* zero resistor, four equal quarters of 650 kOhm
+* Code 0 shorts the last two quarters (1.3 MOhm), code 1 the last three (0.65 MOhm), and codes 2 and 3
+* keep all four (2.6 MOhm).
+xrz1 ci r1 vss rppd w=0.5u l=1250u ; 2500 squares at 260 Ohm
+xrz2 r1 r2 vss rppd w=0.5u l=1250u
+xrz3 r2 r3 vss rppd w=0.5u l=1250u
+xrz4 r3 tp vss rppd w=0.5u l=1250u
 
-* rsel switch across the second half
-* Long channel because both ends sit at vctrl, 0.4 to 0.8 V; 20 kOhm is under 3% of the half.
-* It is open whenever S_r is, because in HOLD both its ends lie on the held island, and a gate held
-* on there leaks into it (1.24 mV in 50 us at 85 C on the fast corner, 0.4 V held).
-xrsn rmid rsel_on tp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrsp rmid rsel_on_b tp vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rsel switches
+* Long channels because both ends sit at vctrl, 0.4 to 0.8 V; 20 kOhm is about 3% of a quarter. Each
+* is open whenever S_r is, because in HOLD both its ends lie on the held island, and a gate held on
+* there leaks into it (1.24 mV in 50 us at 85 C on the fast corner, 0.4 V held).
+xrs0n r2 rsel_zero tp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs0p r2 rsel_zero_b tp vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrs1n r1 rsel_one tp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs1p r1 rsel_one_b tp vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Gate it with rsel AND sr
-xrsel_nand_n1 rsel_on_b rsel rsel_stack vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, twice the inverter NMOS
-xrsel_nand_n2 rsel_stack sr vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, twice the inverter NMOS
-xrsel_nand_p1 rsel_on_b rsel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the PMOS switch gate, as the lf_phases drivers do
-xrsel_nand_p2 rsel_on_b sr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the PMOS switch gate, as the lf_phases drivers do
-xrsel_on_n rsel_on rsel_on_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the NMOS switch gate only
-xrsel_on_p rsel_on rsel_on_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for mobility
+* Decode rsel and gate it with sr
+xrsel1_inv_n rsel1_b rsel1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
+xrsel1_inv_p rsel1_b rsel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+xrsel0_inv_n rsel0_b rsel0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrsel0_inv_p rsel0_b rsel0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrsel_zero_nand_n1 rsel_zero_b rsel1_b rsel_zero_stack vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u ; series trio, three times the inverter NMOS
+xrsel_zero_nand_n2 rsel_zero_stack rsel0_b rsel_zero_stack2 vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xrsel_zero_nand_n3 rsel_zero_stack2 sr vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xrsel_zero_nand_p1 rsel_zero_b rsel1_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the PMOS switch gate, as the lf_phases drivers do
+xrsel_zero_nand_p2 rsel_zero_b rsel0_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsel_zero_nand_p3 rsel_zero_b sr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsel_zero_inv_n rsel_zero rsel_zero_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the NMOS switch gate only
+xrsel_zero_inv_p rsel_zero rsel_zero_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for mobility
+xrsel_one_nand_n1 rsel_one_b rsel1_b rsel_one_stack vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xrsel_one_nand_n2 rsel_one_stack rsel0 rsel_one_stack2 vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xrsel_one_nand_n3 rsel_one_stack2 sr vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xrsel_one_nand_p1 rsel_one_b rsel1_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsel_one_nand_p2 rsel_one_b rsel0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsel_one_nand_p3 rsel_one_b sr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsel_one_inv_n rsel_one rsel_one_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrsel_one_inv_p rsel_one rsel_one_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * S_r, between t' and t
 * Small: its channel charge lands on C_I at hold entry, and 34 kOhm in series with R_z is about 5% of
-* the half at the slow corner.
+* 650 kOhm at the slow corner.
 xsrn tp sr t vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsrp tp sr_b t vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -1,6 +1,6 @@
 * lf_pump: steered cascode charge pump
 
-.subckt lf_pump vdd vss out up dn isel pump_en ipp ncas pcas
+.subckt lf_pump vdd vss out up dn isel1 isel0 pump_en ipp ncas pcas
 
 * Every source conducts all the time. A pulse steers a leg's current from its dummy cascode to its out
 * cascode, through a switch in the source of each, so the node between the sources and the switches keeps
@@ -60,6 +60,18 @@ xsink_leg_park sink_leg_b up_leg_spill out vss sg13_lv_nmos w=0.15u l=0.13u as=0
 xsink_leg_spill sink_leg_c up_leg_spill sink_leg_a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=3
 xsink_leg_dump vdd ncas sink_leg_c vss sg13_lv_nmos w=4.38u l=1u as=1.489p ad=1.489p ps=9.44u pd=9.44u m=6
 
+* sink 1 uA
+* Each source of the 1 uA leg is a finger of twice the length, so that the leg keeps the density and
+* the spread of the unit leg at a quarter of its current. The NMOS one is two fingers in series,
+* because a single 20 um device reads 12% above half a finger in the kit's model.
+xsink_low_source1 sink_low_a ipn sink_low_stack vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_low_source2 sink_low_stack ipn vss vss sg13_lv_nmos w=3.64u l=10u as=0.6188p ad=0.6188p ps=3.98u pd=3.98u
+xsink_low_switch sink_low_b up_low sink_low_a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the unit leg, whose edge charge balances that of the DN side
+xsink_low_cascode out ncas sink_low_b vss sg13_lv_nmos w=2.19u l=1u as=0.7446p ad=0.7446p ps=5.06u pd=5.06u ; half a finger's cascode, at the density of the others
+xsink_low_park sink_low_b up_low_spill out vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink_low_spill sink_low_c up_low_spill sink_low_a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsink_low_dump vdd ncas sink_low_c vss sg13_lv_nmos w=2.19u l=1u as=0.7446p ad=0.7446p ps=5.06u pd=5.06u
+
 * source 4 uA
 * The out cascode's well sits on its source, so that its junctions on out and on the parked node see
 * no voltage between pulses and leak nothing into out.
@@ -84,13 +96,38 @@ xsource_leg_park source_leg_b dn_leg_b out vss sg13_lv_nmos w=0.15u l=0.13u as=0
 xsource_leg_spill source_leg_c dn_leg_spill source_leg_a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=3
 xsource_leg_dump vss pcas source_leg_c source_leg_c sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=3
 
-* isel enable
-xenable_leg_nand_n1 enable_leg_b pump_en enable_leg_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
-xenable_leg_nand_n2 enable_leg_nand_stack isel vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* source 1 uA
+xsource_low_source source_low_a ipp vdd vdd sg13_lv_pmos w=3.99u l=12u as=0.6851p ad=0.6851p ps=4.37u pd=4.37u ; one finger of twice the length, 1% narrower for the 40 mV more Vds that its short cascode leaves it
+xsource_low_switch source_low_b dn_low_b source_low_a vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, for the least edge charge at 1 uA
+xsource_low_cascode out pcas source_low_b source_low_b sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest at the unit's length, because a longer channel returns its charge to out
+xsource_low_park source_low_b dn_low_b out vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsource_low_spill source_low_c dn_low_spill source_low_a vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsource_low_dump vss pcas source_low_c source_low_c sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* range decode
+* Code 0 runs the unit leg, code 1 the unit and isel legs, codes 2 and 3 the 1 uA leg alone.
+xisel1_inv_n isel1_b isel1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
+xisel1_inv_p isel1_b isel1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_unit_nand_n1 enable_unit_b pump_en enable_unit_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenable_unit_nand_n2 enable_unit_nand_stack isel1_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenable_unit_nand_p1 enable_unit_b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_unit_nand_p2 enable_unit_b isel1_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_unit_inv_n enable_unit enable_unit_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenable_unit_inv_p enable_unit enable_unit_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_leg_nand_n1 enable_leg_b pump_en enable_leg_nand_stack vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; series trio, one and a half times the pair
+xenable_leg_nand_n2 enable_leg_nand_stack isel0 enable_leg_nand_stack2 vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xenable_leg_nand_n3 enable_leg_nand_stack2 isel1_b vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xenable_leg_nand_p1 enable_leg_b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xenable_leg_nand_p2 enable_leg_b isel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_leg_nand_p2 enable_leg_b isel0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_leg_nand_p3 enable_leg_b isel1_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xenable_leg_inv_n enable_leg enable_leg_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenable_leg_inv_p enable_leg enable_leg_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_low_nand_n1 enable_low_b pump_en enable_low_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenable_low_nand_n2 enable_low_nand_stack isel1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenable_low_nand_p1 enable_low_b pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_low_nand_p2 enable_low_b isel1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_low_inv_n enable_low enable_low_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenable_low_inv_p enable_low enable_low_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * switch drive
 * The gates of a leg's out and dummy switch come one through a pass gate and an inverter, the other
@@ -100,9 +137,9 @@ xenable_leg_inv_p enable_leg enable_leg_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0
 
 * up unit
 xup_unit_nand_n1 up_unit_n up up_unit_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup_unit_nand_n2 up_unit_nand_stack pump_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup_unit_nand_n2 up_unit_nand_stack enable_unit vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xup_unit_nand_p1 up_unit_n up vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xup_unit_nand_p2 up_unit_n pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_unit_nand_p2 up_unit_n enable_unit vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup_unit_pass_n up_unit_n vdd up_unit_pass vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; sized so that both paths have one mean delay
 xup_unit_pass_p up_unit_n vss up_unit_pass vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xup_unit_inv_n up_unit_p up_unit_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -111,6 +148,20 @@ xup_unit_drive_pass_n up_unit up_unit_pass vss vss sg13_lv_nmos w=0.15u l=0.13u 
 xup_unit_drive_pass_p up_unit up_unit_pass vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xup_unit_drive_inv_n up_unit_spill up_unit_p vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xup_unit_drive_inv_p up_unit_spill up_unit_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* up low
+xup_low_nand_n1 up_low_n up up_low_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup_low_nand_n2 up_low_nand_stack enable_low vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup_low_nand_p1 up_low_n up vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_low_nand_p2 up_low_n enable_low vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_low_pass_n up_low_n vdd up_low_pass vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xup_low_pass_p up_low_n vss up_low_pass vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xup_low_inv_n up_low_p up_low_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup_low_inv_p up_low_p up_low_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_low_drive_pass_n up_low up_low_pass vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xup_low_drive_pass_p up_low up_low_pass vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xup_low_drive_inv_n up_low_spill up_low_p vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xup_low_drive_inv_p up_low_spill up_low_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * up leg
 xup_leg_nand_n1 up_leg_n up up_leg_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -128,9 +179,9 @@ xup_leg_drive_inv_p up_leg_spill up_leg_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u as
 
 * dn unit
 xdn_unit_nand_n1 dn_unit_n dn dn_unit_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdn_unit_nand_n2 dn_unit_nand_stack pump_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn_unit_nand_n2 dn_unit_nand_stack enable_unit vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdn_unit_nand_p1 dn_unit_n dn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn_unit_nand_p2 dn_unit_n pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_unit_nand_p2 dn_unit_n enable_unit vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn_unit_pass_n dn_unit_n vdd dn_unit_pass vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sized so that both paths have one mean delay
 xdn_unit_pass_p dn_unit_n vss dn_unit_pass vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xdn_unit_inv_n dn_unit_p dn_unit_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -139,6 +190,20 @@ xdn_unit_drive_pass_n dn_unit_spill dn_unit_pass vss vss sg13_lv_nmos w=0.8u l=0
 xdn_unit_drive_pass_p dn_unit_spill dn_unit_pass vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdn_unit_drive_inv_n dn_unit_b dn_unit_p vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xdn_unit_drive_inv_p dn_unit_b dn_unit_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* dn low
+xdn_low_nand_n1 dn_low_n dn dn_low_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn_low_nand_n2 dn_low_nand_stack enable_low vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn_low_nand_p1 dn_low_n dn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_low_nand_p2 dn_low_n enable_low vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_low_pass_n dn_low_n vdd dn_low_pass vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdn_low_pass_p dn_low_n vss dn_low_pass vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdn_low_inv_n dn_low_p dn_low_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn_low_inv_p dn_low_p dn_low_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_low_drive_pass_n dn_low_spill dn_low_pass vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xdn_low_drive_pass_p dn_low_spill dn_low_pass vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdn_low_drive_inv_n dn_low_b dn_low_p vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xdn_low_drive_inv_p dn_low_b dn_low_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * dn leg
 xdn_leg_nand_n1 dn_leg_n dn dn_leg_nand_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

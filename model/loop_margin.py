@@ -14,11 +14,12 @@ import numpy as np
 REFERENCE_PERIOD = 6.25e-6
 MULTIPLIER = 100
 VCO_GAIN = 2e6
-PUMP_CURRENTS = {0: 4e-6, 1: 16e-6}
+PUMP_CURRENTS = {0: 4e-6, 1: 16e-6, 2: 1e-6}
+RSEL_CODES = (0, 1, 2)
 CORNERS = (("wcs", -40), ("typ", 25), ("bcs", 85))
 DECK = Path(__file__).parent / "decks" / "loop_margin.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-REQUIRED = ("rz_rsel0_ohm", "rz_rsel1_ohm", "rloop_rsel0_ohm", "rloop_rsel1_ohm", "ci_f", "cp_f")
+REQUIRED = tuple(f"{name}_rsel{rsel}_ohm" for name in ("rz", "rloop") for rsel in RSEL_CODES) + ("ci_f", "cp_f")
 
 
 class SimulationError(RuntimeError):
@@ -225,7 +226,7 @@ def simulate(folder, header, netlist, corner, temperature, supply):
 
 def loops(values):
     for isel, current in PUMP_CURRENTS.items():
-        for rsel in (0, 1):
+        for rsel in RSEL_CODES:
             yield isel, rsel, Loop(current, values[f"rloop_rsel{rsel}_ohm"], values["ci_f"], values["cp_f"])
 
 
@@ -251,7 +252,7 @@ def report(parts):
 
     # print the filter values
     for corner, values in parts.items():
-        for rsel in (0, 1):
+        for rsel in RSEL_CODES:
             print(f"rz_rsel{rsel}_{corner}_kohm = {values[f'rz_rsel{rsel}_ohm'] / 1e3:.4g}")
             print(f"rloop_rsel{rsel}_{corner}_kohm = {values[f'rloop_rsel{rsel}_ohm'] / 1e3:.4g}")
         print(f"ci_{corner}_pf = {values['ci_f'] * 1e12:.4g}")
@@ -275,7 +276,7 @@ def report(parts):
 
     # print the least margins over the corners
     for isel in PUMP_CURRENTS:
-        for rsel in (0, 1):
+        for rsel in RSEL_CODES:
             by_corner = {corner: results[isel, rsel, corner] for corner in parts}
             phase_corner, result = worst_phase(by_corner)
             if result.sampled_deg is not None:
@@ -288,7 +289,7 @@ def report(parts):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sampled-loop margins of the four isel and rsel pairings")
+    parser = argparse.ArgumentParser(description="Sampled-loop margins of every isel and rsel pairing")
     parser.add_argument("--header", required=True, help="file of .lib lines of one corner")
     parser.add_argument("--netlist", required=True, help="netlist that holds lf_filter")
     parser.add_argument("--out", required=True, help="run folder")

@@ -213,13 +213,14 @@ def test_typical_log_reads():
     values = loop_margin.read_values((CASES / "typical.log").read_text())
     assert values["rz_rsel0_ohm"] == pytest.approx(1.26938e6)
     assert values["rloop_rsel1_ohm"] == pytest.approx(652990)
+    assert values["rz_rsel2_ohm"] == pytest.approx(2.5358e6)
     assert values["ci_f"] == pytest.approx(30.0357e-12)
     assert values["cp_f"] == pytest.approx(2.0042e-12)
 
 
 @pytest.mark.parametrize("case, message", [
     ("garbled.log", "ci_f reads '3.00357E-', not a number"),
-    ("void.log", "no value for rz_rsel0_ohm, rz_rsel1_ohm, rloop_rsel0_ohm, rloop_rsel1_ohm"),
+    ("void.log", "no value for rz_rsel0_ohm, rz_rsel1_ohm, rz_rsel2_ohm, rloop_rsel0_ohm, rloop_rsel1_ohm, rloop_rsel2_ohm"),
     ("aborted.log", "ngspice reports an error"),
 ])
 def test_bad_log_fails(case, message):
@@ -284,9 +285,10 @@ def test_filter_values_from_the_kit(tmp_path, monkeypatch):
     netlist = ROOT / "cells" / "lf_filter.spice"
     values = loop_margin.simulate(tmp_path / "typ", HEADER, netlist, "typ", 25, 1.2)
 
-    # expect 2 x 2500 squares of 260 Ohm and the filter capacitors of the cell
-    assert values["rz_rsel0_ohm"] == pytest.approx(1.3e6, rel=0.05)
-    assert values["rz_rsel1_ohm"] / values["rz_rsel0_ohm"] == pytest.approx(0.5, abs=0.03)
+    # expect 4 x 1250 squares of 260 Ohm and the filter capacitors of the cell
+    assert values["rz_rsel2_ohm"] == pytest.approx(2.6e6, rel=0.05)
+    assert values["rz_rsel0_ohm"] / values["rz_rsel2_ohm"] == pytest.approx(0.5, abs=0.02)
+    assert values["rz_rsel1_ohm"] / values["rz_rsel2_ohm"] == pytest.approx(0.25, abs=0.02)
     assert 0 < values["rloop_rsel0_ohm"] - values["rz_rsel0_ohm"] < 40e3
     assert values["ci_f"] == pytest.approx(30e-12, rel=0.03)
     assert values["cp_f"] == pytest.approx(2e-12, rel=0.05)

@@ -24,7 +24,7 @@ vrsel rsel 0 0
 * switch network as in lf_core
 .include gates.spice
 xaz vdd 0 x n vout t vref az sx st st_b lf_autozero
-xfilt vdd 0 x t tp rsel sr sr_b byp byp_b lf_filter
+xfilt vdd 0 x t tp rsel rsel sr sr_b byp byp_b lf_filter
 cosc t 0 0.5p
 xwn n 0 cparasitic c=5f
 xwout vout 0 cparasitic c=10f
@@ -39,7 +39,7 @@ cint x xint 10p
 vamp amp 0 pwl(0 {vhold} 3u {vhold} 3.1u {reference} 7u {reference} 7.1u {vhold})
 ramp amp vout 4k
 
-.ic v(x)={reference} v(xint)=0 v(t)={vhold} v(tp)={vhold} v(xfilt.ci)={vhold} v(xfilt.rmid)={vhold} v(xfilt.bmid)={vhold} v(n)={reference} v(vout)={vhold}
+.ic v(x)={reference} v(xint)=0 v(t)={vhold} v(tp)={vhold} v(xfilt.ci)={vhold} v(xfilt.bmid)={vhold} v(n)={reference} v(vout)={vhold}
 .tran 2n 40u 0 20n
 
 .control

@@ -23,7 +23,7 @@ vrsel rsel 0 0
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
 xamp vdd 0 vref n vout iop lf_opamp_core
 xaz vdd 0 x n vout t vref az sx st st_b lf_autozero
-xfilt vdd 0 x t tp rsel sr sr_b byp byp_b lf_filter
+xfilt vdd 0 x t tp rsel rsel sr sr_b byp byp_b lf_filter
 cosc t 0 0.5p
 xwx x 0 cparasitic c=20f
 xwn n 0 cparasitic c=5f
@@ -31,7 +31,7 @@ xwout vout 0 cparasitic c=10f
 xwt t 0 cparasitic c=15f
 xwref vref 0 cparasitic c=10f
 
-.ic v(t)={vhold} v(tp)={vhold} v(xfilt.ci)={vhold} v(xfilt.rmid)={vhold} v(xfilt.bmid)={vhold} v(x)={reference} v(n)={reference} v(vout)={vhold}
+.ic v(t)={vhold} v(tp)={vhold} v(xfilt.ci)={vhold} v(xfilt.bmid)={vhold} v(x)={reference} v(n)={reference} v(vout)={vhold}
 .tran 2n 5u 0 20n
 
 .control

@@ -9,12 +9,13 @@ vsr sr 0 {supply}
 vsr_b sr_b 0 0
 vbyp byp 0 0
 vbyp_b byp_b 0 {supply}
-vrsel rsel 0 0
+vrsel1 rsel1 0 0
+vrsel0 rsel0 0 0
 
 * hold the summing node at vref and the output in the middle of its range
 vx x 0 dc 0.4 ac 1
 vt t 0 dc 0.6
-xfilter vdd 0 x t tp rsel sr sr_b byp byp_b lf_filter
+xfilter vdd 0 x t tp rsel1 rsel0 sr sr_b byp byp_b lf_filter
 
 * inject a test current between C_I and R_z
 * ngspice flattens the cell before it connects this source, so the inner node is reachable as xfilter.ci.
@@ -28,11 +29,15 @@ op
 let high = v(vdd)
 set high = "$&high"
 
-* drive 20 nA each way through R_z, rsel low, then high
+* drive 20 nA each way through R_z at rsel codes 0, 1 and 2
 * Two signs cancel the switch leakage into the node.
-foreach pass 0 1
+foreach pass 0 1 2
   if $pass = 1
-    alter vrsel dc = $high
+    alter vrsel0 dc = $high
+  end
+  if $pass = 2
+    alter vrsel0 dc = 0
+    alter vrsel1 dc = $high
   end
   alter itest dc = 20e-9
   op
@@ -54,7 +59,7 @@ end
 
 * read the capacitance from x to t at 10 Hz, S_r on, then off
 * At 10 Hz the reactance of C_I exceeds R_z by 400 times, so R_z moves the reading by under 1e-5.
-alter vrsel dc = 0
+alter vrsel1 dc = 0
 alter itest dc = 0
 ac lin 1 10 10
 let both = imag(i(vt)) / (2 * pi * 10)
@@ -70,16 +75,20 @@ let rz_rsel0_ohm = $z_swing_0 / 40e-9
 let rz_rsel1_ohm = $z_swing_1 / 40e-9
 let rloop_rsel0_ohm = $loop_swing_0 / 40e-9
 let rloop_rsel1_ohm = $loop_swing_1 / 40e-9
+let rz_rsel2_ohm = $z_swing_2 / 40e-9
+let rloop_rsel2_ohm = $loop_swing_2 / 40e-9
 let ci_f = $both - $proportional
 let cp_f = $proportional
 * The whole test current must leave through t, or it never reached C_I's node.
-if abs($arrived_0 - 1) gt 0.01 or abs($arrived_1 - 1) gt 0.01
-  echo "share of the test current reaching t: $arrived_0 with rsel low, $arrived_1 with rsel high, so the resistances are void"
+if abs($arrived_0 - 1) gt 0.01 or abs($arrived_1 - 1) gt 0.01 or abs($arrived_2 - 1) gt 0.01
+  echo "share of the test current reaching t: $arrived_0, $arrived_1 and $arrived_2 at rsel 0, 1 and 2, so the resistances are void"
 else
   echo "rz_rsel0_ohm = $&rz_rsel0_ohm"
   echo "rz_rsel1_ohm = $&rz_rsel1_ohm"
   echo "rloop_rsel0_ohm = $&rloop_rsel0_ohm"
   echo "rloop_rsel1_ohm = $&rloop_rsel1_ohm"
+  echo "rz_rsel2_ohm = $&rz_rsel2_ohm"
+  echo "rloop_rsel2_ohm = $&rloop_rsel2_ohm"
 end
 echo "ci_f = $&ci_f"
 echo "cp_f = $&cp_f"

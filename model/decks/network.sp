@@ -14,9 +14,9 @@ voff off 0 0
 
 * WAKE copy with the pump disabled: x, t, the C_I island and n each on a source
 xbias vdd 0 ibias iop ipp ncas pcas lf_bias
-xpump vdd 0 wx off off off off ipp ncas pcas lf_pump
+xpump vdd 0 wx off off off off off ipp ncas pcas lf_pump
 xaz_w vdd 0 wx wn wvout wt vref off off on off lf_autozero
-xfilt_w vdd 0 wx wt wtp rsel off on off on lf_filter
+xfilt_w vdd 0 wx wt wtp rsel rsel off on off on lf_filter
 cosc_w wt 0 0.5p
 xwx_w wx 0 cparasitic c=20f
 xwn_w wn 0 cparasitic c=5f
@@ -29,7 +29,7 @@ vout_w wvout 0 {vhold}
 
 * HOLD copy: x on vref, the op-amp output at vref, t and the island on sources
 xaz_h vdd 0 hx hn hvout ht vref on on off on lf_autozero
-xfilt_h vdd 0 hx ht htp rsel off on off on lf_filter
+xfilt_h vdd 0 hx ht htp rsel rsel off on off on lf_filter
 cosc_h ht 0 0.5p
 xwx_h hx 0 cparasitic c=20f
 xwn_h hn 0 cparasitic c=5f
@@ -40,7 +40,7 @@ vtp_h htp 0 dc {vhold} ac 0
 vout_h hvout 0 {reference}
 
 * relaxation copy with S_r and S_b closed, as in the second half of WAKE
-xfilt_r vdd 0 rx rt rtp rsel on off on off lf_filter
+xfilt_r vdd 0 rx rt rtp rsel rsel on off on off lf_filter
 vx_r rx 0 {reference}
 vt_r rt 0 {vhold}
 itest_r 0 xfilt_r.ci 10n
