@@ -25,6 +25,7 @@ xbclk clk_ref clk_src vdig 0 sg13g2_buf_1
 vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 0.5u 0 0.502u {vdd})
 xbrst rst_n rst_src vdig 0 sg13g2_buf_1
 xbslp sleep 0 vdig 0 sg13g2_buf_1
+xbrezero rezero 0 vdig 0 sg13g2_buf_1
 vsel sel_src 0 {isel*vdd}
 xbisel isel_pin sel_src vdig 0 sg13g2_buf_1
 xbrsel rsel_pin sel_src vdig 0 sg13g2_buf_1
@@ -32,7 +33,7 @@ vpulse pulse_src 0 pulse(0 {vdd} 4.4u 1n 1n {tpulse} {tref})
 xbup up pulse_src vdig 0 sg13g2_buf_1
 xbdn dn pulse_src vdig 0 sg13g2_buf_1
 
-xtop vdd 0 ibias vref up dn isel_pin rsel_pin clk_ref rst_n sleep vctrl ready lf_top
+xtop vdd 0 ibias vref up dn isel_pin rsel_pin clk_ref rst_n sleep rezero vctrl ready lf_top
 cosc vctrl 0 0.5p
 .ic v(vctrl)=0.6 v(xtop.xcore.tp)=0.6 v(xtop.xcore.xfilt.ci)=0.6 v(xtop.xcore.xfilt.rmid)=0.6 v(xtop.xcore.x)=0.4 v(xtop.xcore.n)=0.4 v(xtop.xcore.vout)=0.4
 

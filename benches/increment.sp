@@ -30,11 +30,12 @@ iref2 vdd ibias2 2u
 * clock, reset, selects
 vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n {tref/2-2n} {tref})
 xbclk clk_ref clk_src vdig 0 sg13g2_buf_1
-xseq vdd 0 clk_ref rst_n sleep hold sr_on pump_on ready lf_sequencer_ams
+xseq vdd 0 clk_ref rst_n sleep rezero hold sr_on pump_on ready lf_sequencer_ams
 * Icarus sees reset only on a falling edge, so rst_n starts high for 2 ns
 vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 0.5u 0 0.502u {vdd})
 xbrst rst_n rst_src vdig 0 sg13g2_buf_1
 xbslp sleep 0 vdig 0 sg13g2_buf_1
+xbrezero rezero 0 vdig 0 sg13g2_buf_1
 vsel sel_src 0 {isel*vdd}
 xbisel isel_pin sel_src vdig 0 sg13g2_buf_1
 xbrsel rsel_pin sel_src vdig 0 sg13g2_buf_1

@@ -2,16 +2,16 @@
 
 .include sg13g2_stdcell.spice
 
-.subckt lf_sequencer_ams vdd vss clk_ref rst_n sleep hold sr_on pump_on ready
+.subckt lf_sequencer_ams vdd vss clk_ref rst_n sleep rezero hold sr_on pump_on ready
 
 * Sample inputs at mid-supply
 * One threshold for both levels keeps a slow clock edge from passing through
 * the unknown state, which Icarus would take as an extra posedge.
-ain [clk_ref rst_n sleep] [clk_d rst_d sleep_d] lf_seq_in
+ain [clk_ref rst_n sleep rezero] [clk_d rst_d sleep_d rezero_d] lf_seq_in
 .model lf_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Run the RTL
-aseq [clk_d rst_d sleep_d] [hold_n_d sr_on_d pump_on_d ready_d] lf_seq_rtl
+aseq [clk_d rst_d sleep_d rezero_d] [hold_n_d sr_on_d pump_on_d ready_d] lf_seq_rtl
 * Verilator, not Icarus: with Icarus one wake run under full load stopped the co-simulation ahead of
 * a time step that ngspice then rejected, and the same deck ran clean when repeated. ngspice steps
 * a Verilator model itself, so a deck passes or fails the same way every time.

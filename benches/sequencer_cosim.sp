@@ -19,9 +19,10 @@ vsleep sleep_src 0 pwl(0 0 36u 0 36.001u {vdd} 60u {vdd} 60.001u 0)
 xbuf_clk clk_ref clk_src vdd 0 sg13g2_buf_1
 xbuf_rst rst_n rst_src vdd 0 sg13g2_buf_1
 xbuf_sleep sleep sleep_src vdd 0 sg13g2_buf_1
+xbuf_rezero rezero 0 vdd 0 sg13g2_buf_1
 
 * Sequencer and switch drivers
-xsequencer vdd 0 clk_ref rst_n sleep hold sr_on pump_on ready lf_sequencer_ams
+xsequencer vdd 0 clk_ref rst_n sleep rezero hold sr_on pump_on ready lf_sequencer_ams
 xphases vdd 0 hold sr_on pump_on az az_b sx sx_b st st_b sr sr_b byp byp_b pump_en lf_phases
 cload_az az 0 20f
 cload_az_b az_b 0 20f

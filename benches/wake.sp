@@ -28,6 +28,7 @@ vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 0.5u 0 0.502u {vdd})
 xbrst rst_n rst_src vdig 0 sg13g2_buf_1
 vslp slp_src 0 pwl(0 0 {tsleep_on} 0 {tsleep_on+2n} {vdd} {tsleep_off} {vdd} {tsleep_off+2n} 0)
 xbslp sleep slp_src vdig 0 sg13g2_buf_1
+xbrezero rezero 0 vdig 0 sg13g2_buf_1
 xbup up 0 vdig 0 sg13g2_buf_1
 xbdn dn 0 vdig 0 sg13g2_buf_1
 xbisel isel 0 vdig 0 sg13g2_buf_1
@@ -35,7 +36,7 @@ vrsel rsel_src 0 {rsel*vdd}
 xbrsel rsel rsel_src vdig 0 sg13g2_buf_1
 
 * filter and oscillator input
-xtop vdd 0 ibias vref up dn isel rsel clk_ref rst_n sleep vctrl ready lf_top
+xtop vdd 0 ibias vref up dn isel rsel clk_ref rst_n sleep rezero vctrl ready lf_top
 cosc vctrl 0 0.5p
 
 * held nodes start at the held level

@@ -2,8 +2,8 @@
 .include lf_core.spice
 .include ../benches/sequencer.spice
 
-.subckt lf_top vdd vss ibias vref up dn isel rsel clk_ref rst_n sleep vctrl ready
-xseq vdd vss clk_ref rst_n sleep hold sr_on pump_on ready lf_sequencer_ams
+.subckt lf_top vdd vss ibias vref up dn isel rsel clk_ref rst_n sleep rezero vctrl ready
+xseq vdd vss clk_ref rst_n sleep rezero hold sr_on pump_on ready lf_sequencer_ams
 xcore vdd vss ibias vref up dn isel rsel hold sr_on pump_on vctrl lf_core
 
 * estimated wire loads from the sequencer

@@ -8,7 +8,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # port budgets, a fifth of the period
-set inputs [get_ports {rst_n sleep}]
+set inputs [get_ports {rst_n sleep rezero}]
 set outputs [all_outputs]
 set_input_delay -clock clk_ref -max 1250 $inputs
 set_input_delay -clock clk_ref -min 0 $inputs
@@ -16,9 +16,10 @@ set_output_delay -clock clk_ref -max 1250 $outputs
 set_output_delay -clock clk_ref -min 0 $outputs
 
 # asynchronous inputs
-# sleep enters a two-flop synchroniser and rst_n is released at any time, so
-# their hold and removal checks are cut. Every flop that a late release can
-# catch either samples sleep or steps hold_count, which only lengthens HOLD.
+# sleep and rezero enter two-flop synchronisers and rst_n is released at any
+# time, so their hold and removal checks are cut. Every flop that a late
+# release can catch either samples sleep or rezero or steps hold_count, which
+# only lengthens HOLD.
 set_false_path -hold -from $inputs
 
 # on-chip variation

@@ -8,8 +8,11 @@ module lf_sequencer_tb;
     localparam real SETTLE = 0.5;
     localparam int SEED = 7;
     localparam int RANDOM_CYCLES = 3000;
+    localparam int REZERO_RANDOM_CYCLES = 4000;
+    localparam int TRACK_CYCLES = 16;
+    localparam int PASS_CYCLES = 4;
     localparam int WAIT_CYCLES = 40;
-    localparam int MAX_CYCLES = 20000;
+    localparam int MAX_CYCLES = 40000;
     localparam int MESSAGES = 40;
 
     // Gray-coded phases
@@ -27,6 +30,7 @@ module lf_sequencer_tb;
     logic clk_ref = 1'b0;
     logic rst_n   = 1'b1;
     logic sleep   = 1'b0;
+    logic rezero  = 1'b0;
     logic hold_n, sr_on, pump_en, ready;
 
     lf_sequencer dut (.*);
@@ -35,6 +39,7 @@ module lf_sequencer_tb;
     int order_errors = 0;
     int edge_errors = 0;
     int wait_errors = 0;
+    int pass_errors = 0;
     int unknown_outputs = 0;
     int messages = 0;
     integer seed = SEED;
@@ -63,7 +68,7 @@ module lf_sequencer_tb;
     endfunction
 
     function automatic int failures();
-        return model_errors + order_errors + edge_errors + wait_errors;
+        return model_errors + order_errors + edge_errors + wait_errors + pass_errors;
     endfunction
 
     task automatic note(input string text);
@@ -94,25 +99,50 @@ module lf_sequencer_tb;
     end
 
     // Phase model
-    // The sleep level at one rising edge decides the phase two edges later.
-    // HOLD lasts at least two whole cycles, and the cycle in which reset is
-    // released does not count, because it can be short.
+    // The sleep and rezero levels at one rising edge decide the phase two
+    // edges later. HOLD lasts at least two whole cycles, and the cycle in
+    // which reset is released does not count, because it can be short. With
+    // rezero seen, TRACK ends after 16 whole cycles in a re-zero pass.
     logic [1:0] model_phase;
     logic [1:0] sleep_seen;
+    logic [1:0] rezero_seen;
     int         hold_cycles;
+    int         track_cycles;
     logic       model_sr_on;
     int         holds = 0;
+    int         passes = 0;
+
+    // Kill and pass model
+    // Sleep cuts the pump and ready at once, and they return on the second
+    // rising edge with sleep low. ready rises only with the pump in TRACK. A
+    // re-zero pass that begins with ready high keeps it high until TRACK
+    // returns, unless sleep comes first.
+    logic [1:0] model_kill;
+    logic       model_pass;
+    logic       ready_before;
 
     always @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            model_phase = HOLD;
-            sleep_seen  = 2'b00;
-            hold_cycles = -1;
+            model_phase  = HOLD;
+            sleep_seen   = 2'b00;
+            rezero_seen  = 2'b00;
+            hold_cycles  = -1;
+            track_cycles = 0;
+            model_kill   = 2'b11;
+            model_pass   = 1'b0;
         end else begin
+            ready_before = !sleep && model_phase == TRACK && !model_kill[1];
             case (model_phase)
-                TRACK:
-                    if (sleep_seen[1])
+                TRACK: begin
+                    track_cycles++;
+                    if (sleep_seen[1]) begin
                         model_phase = PUMP_OFF;
+                    end else if (rezero_seen[1] && track_cycles >= TRACK_CYCLES) begin
+                        model_phase = PUMP_OFF;
+                        model_pass = ready_before;
+                        passes++;
+                    end
+                end
                 PUMP_OFF: begin
                     model_phase = HOLD;
                     hold_cycles = 0;
@@ -123,30 +153,29 @@ module lf_sequencer_tb;
                     if (hold_cycles >= 2 && !sleep_seen[1])
                         model_phase = WAKE;
                 end
-                WAKE:
+                WAKE: begin
                     model_phase = TRACK;
+                    track_cycles = 0;
+                    model_pass = 1'b0;
+                end
             endcase
             sleep_seen = {sleep_seen[0], sleep};
+            rezero_seen = {rezero_seen[0], rezero};
+            model_kill = sleep ? 2'b11 : {model_kill[0], 1'b0};
         end
+    end
+
+    always @(posedge sleep) begin
+        model_kill = 2'b11;
+        model_pass = 1'b0;
     end
 
     always @(negedge clk_ref or negedge rst_n)
         model_sr_on = rst_n && model_phase != HOLD;
 
     wire model_hold_n  = model_phase != HOLD;
-    // Kill model
-    // Sleep cuts the pump and ready at once, and they return on the second
-    // rising edge with sleep low.
-    logic [1:0] model_kill;
-
-    always @(posedge clk_ref or negedge rst_n or posedge sleep)
-        if (!rst_n || sleep)
-            model_kill = 2'b11;
-        else
-            model_kill = {model_kill[0], 1'b0};
-
-    wire model_ready   = model_phase == TRACK && !model_kill[1] && !sleep;
-    wire model_pump_en = model_ready;
+    wire model_pump_en = model_phase == TRACK && !model_kill[1] && !sleep;
+    wire model_ready   = !sleep && (model_phase == TRACK ? !model_kill[1] : model_pass);
 
     // Compare with the model after every stimulus
     realtime checked_at = -1.0e9;
@@ -192,9 +221,13 @@ module lf_sequencer_tb;
             order_errors++;
             note("pump_en high while ready is low");
         end
-        if (model_phase != TRACK && ready === 1'b1) begin
+        if (model_phase != TRACK && pump_en === 1'b1) begin
             order_errors++;
-            note($sformatf("ready high in %s", phase_name(model_phase)));
+            note($sformatf("pump_en high in %s", phase_name(model_phase)));
+        end
+        if (model_phase != TRACK && !model_pass && ready === 1'b1) begin
+            order_errors++;
+            note($sformatf("ready high in %s outside a re-zero pass", phase_name(model_phase)));
         end
         if (ready_rise == event_time && pump_rise != event_time) begin
             order_errors++;
@@ -202,7 +235,7 @@ module lf_sequencer_tb;
         end
     endtask
 
-    always @(clk_ref or sleep or rst_n)
+    always @(clk_ref or sleep or rst_n or rezero)
         if (armed)
             fork
                 begin
@@ -268,6 +301,10 @@ module lf_sequencer_tb;
         sleep = level;
     endtask
 
+    task automatic set_rezero(input logic level);
+        rezero = level;
+    endtask
+
     task automatic set_reset(input logic level);
         if (!level) begin
             reset_time = $realtime;
@@ -322,7 +359,7 @@ module lf_sequencer_tb;
         end
     endtask
 
-    // Return to steady TRACK with sleep low
+    // Return to steady TRACK with sleep and rezero low
     task automatic settle();
         int cycles;
 
@@ -330,16 +367,18 @@ module lf_sequencer_tb;
             set_reset(1'b1);
         if (!clock_running)
             start_clock();
-        if (sleep) begin
+        if (sleep || rezero) begin
             next_rise();
             after_rise(1000);
             set_sleep(1'b0);
+            set_rezero(1'b0);
         end
         cycles = 0;
         do begin
             next_rise();
             cycles++;
-        end while (!(model_phase == TRACK && sleep_seen == 2'b00) && cycles < WAIT_CYCLES);
+        end while (!(model_phase == TRACK && sleep_seen == 2'b00 && rezero_seen == 2'b00)
+                   && cycles < WAIT_CYCLES);
         if (model_phase != TRACK) begin
             wait_errors++;
             note("the model did not return to TRACK");
@@ -361,6 +400,47 @@ module lf_sequencer_tb;
             wait_phase(phase);
         end
     endtask
+
+    // Reach a phase of a re-zero pass
+    // In TRACK this is the last cycle before the pass, in which the counter
+    // has reached its end and the pass begins at the next rising edge.
+    task automatic reach_pass(input logic [1:0] phase);
+        int   cycles;
+        logic found;
+
+        wait_phase(TRACK);
+        after_rise(1000);
+        set_rezero(1'b1);
+        cycles = 0;
+        do begin
+            next_rise();
+            cycles++;
+            if (phase == TRACK)
+                found = model_phase == TRACK && track_cycles == TRACK_CYCLES - 1 && rezero_seen[1];
+            else
+                found = model_phase == phase && model_pass;
+        end while (!found && cycles < WAIT_CYCLES);
+        if (!found) begin
+            wait_errors++;
+            note($sformatf("no re-zero pass reached %s", phase_name(phase)));
+        end
+    endtask
+
+    // Reach a phase with or without a re-zero pass
+    task automatic enter(input logic in_pass, input logic [1:0] phase);
+        if (in_pass)
+            reach_pass(phase);
+        else
+            reach(phase);
+    endtask
+
+    function automatic string place(input logic in_pass, input logic [1:0] phase);
+        if (!in_pass)
+            return phase_name(phase);
+        if (phase == TRACK)
+            return "the last TRACK cycle before a re-zero pass";
+        return $sformatf("%s of a re-zero pass", phase_name(phase));
+    endfunction
 
     // Reach WAKE with sleep high
     // Sleep drops for one cycle once HOLD has lasted two, which releases
@@ -405,8 +485,11 @@ module lf_sequencer_tb;
     real        reset_offsets [4] = '{700.0, 2000.0, 4000.0, 6000.0};
 
     initial begin
-        int      choice;
-        realtime offset;
+        int         choice;
+        int         cycles;
+        realtime    offset;
+        string      group;
+        logic [7:0] sequence_seen;
 
         // Reset from power-up
         begin_group("reset from power-up");
@@ -419,22 +502,24 @@ module lf_sequencer_tb;
         repeat (10) next_rise();
         end_group("reset from power-up");
 
-        // Assert sleep in every phase
-        foreach (phases[phase_index]) begin
-            begin_group($sformatf("sleep asserted in %s", phase_name(phases[phase_index])));
-            for (int cycle = 0; cycle < (phases[phase_index] == HOLD ? 2 : 1); cycle++)
-                foreach (offsets[offset_index]) begin
-                    settle();
-                    reach(phases[phase_index]);
-                    repeat (cycle) next_rise();
-                    after_rise(offsets[offset_index]);
-                    set_sleep(1'b1);
-                    repeat (8) next_rise();
-                    after_rise(1500);
-                    set_sleep(1'b0);
-                end
-            end_group($sformatf("sleep asserted in %s", phase_name(phases[phase_index])));
-        end
+        // Assert sleep in every phase, and in every phase of a re-zero pass
+        for (int in_pass = 0; in_pass < 2; in_pass++)
+            foreach (phases[phase_index]) begin
+                group = $sformatf("sleep asserted in %s", place(in_pass, phases[phase_index]));
+                begin_group(group);
+                for (int cycle = 0; cycle < (phases[phase_index] == HOLD ? 2 : 1); cycle++)
+                    foreach (offsets[offset_index]) begin
+                        settle();
+                        enter(in_pass, phases[phase_index]);
+                        repeat (cycle) next_rise();
+                        after_rise(offsets[offset_index]);
+                        set_sleep(1'b1);
+                        repeat (8) next_rise();
+                        after_rise(1500);
+                        set_sleep(1'b0);
+                    end
+                end_group(group);
+            end
 
         // Release sleep in every phase
         begin_group("sleep released in TRACK");
@@ -482,82 +567,167 @@ module lf_sequencer_tb;
         end_group("sleep released in WAKE");
 
         // Pulse sleep for less than a cycle
-        foreach (phases[phase_index]) begin
-            begin_group($sformatf("short sleep pulses in %s", phase_name(phases[phase_index])));
-            foreach (pulse_offsets[offset_index])
-                foreach (pulse_widths[width_index]) begin
-                    settle();
-                    reach(phases[phase_index]);
-                    after_rise(pulse_offsets[offset_index]);
-                    set_sleep(1'b1);
-                    pause_until($realtime + pulse_widths[width_index]);
-                    set_sleep(1'b0);
-                end
-            end_group($sformatf("short sleep pulses in %s", phase_name(phases[phase_index])));
-        end
+        for (int in_pass = 0; in_pass < 2; in_pass++)
+            foreach (phases[phase_index]) begin
+                group = $sformatf("short sleep pulses in %s", place(in_pass, phases[phase_index]));
+                begin_group(group);
+                foreach (pulse_offsets[offset_index])
+                    foreach (pulse_widths[width_index]) begin
+                        settle();
+                        enter(in_pass, phases[phase_index]);
+                        after_rise(pulse_offsets[offset_index]);
+                        set_sleep(1'b1);
+                        pause_until($realtime + pulse_widths[width_index]);
+                        set_sleep(1'b0);
+                        if (in_pass)
+                            repeat (8) next_rise();
+                    end
+                end_group(group);
+            end
 
         // Stop the clock in every phase
         // The clock stops high or low, and sleep rises while it is stopped.
         // pump_en must fall with raw sleep although no edge comes.
-        foreach (phases[phase_index]) begin
-            begin_group($sformatf("clock stopped in %s", phase_name(phases[phase_index])));
-            for (int level = 0; level < 2; level++)
-                for (int release_stopped = 0; release_stopped < 2; release_stopped++) begin
-                    settle();
-                    reach(phases[phase_index]);
-                    if (level == 0)
-                        @(negedge clk_ref);
-                    #100;
-                    stop_clock();
-                    #(2 * PERIOD);
-                    set_sleep(1'b1);
-                    #(3 * PERIOD);
-                    if (pump_en !== 1'b0) begin
-                        order_errors++;
-                        note("pump_en stays high with sleep high and the clock stopped");
-                    end
-                    if (release_stopped) begin
-                        set_sleep(1'b0);
+        for (int in_pass = 0; in_pass < 2; in_pass++)
+            foreach (phases[phase_index]) begin
+                group = $sformatf("clock stopped in %s", place(in_pass, phases[phase_index]));
+                begin_group(group);
+                for (int level = 0; level < 2; level++)
+                    for (int release_stopped = 0; release_stopped < 2; release_stopped++) begin
+                        settle();
+                        enter(in_pass, phases[phase_index]);
+                        if (level == 0)
+                            @(negedge clk_ref);
+                        #100;
+                        stop_clock();
                         #(2 * PERIOD);
+                        set_sleep(1'b1);
+                        #(3 * PERIOD);
+                        if (pump_en !== 1'b0 || ready !== 1'b0) begin
+                            order_errors++;
+                            note("pump_en or ready stays high with sleep high and the clock stopped");
+                        end
+                        if (release_stopped) begin
+                            set_sleep(1'b0);
+                            #(2 * PERIOD);
+                        end
+                        start_clock();
+                        repeat (10) next_rise();
                     end
-                    start_clock();
-                    repeat (10) next_rise();
-                end
-            end_group($sformatf("clock stopped in %s", phase_name(phases[phase_index])));
-        end
+                end_group(group);
+            end
 
         // Assert reset in every phase
-        foreach (phases[phase_index]) begin
-            begin_group($sformatf("reset in %s", phase_name(phases[phase_index])));
-            for (int asleep = 0; asleep < 2; asleep++)
-                foreach (reset_offsets[offset_index]) begin
-                    settle();
-                    reach(phases[phase_index]);
-                    after_rise(reset_offsets[offset_index]);
-                    set_reset(1'b0);
-                    if (asleep) begin
-                        #100;
-                        set_sleep(1'b1);
+        for (int in_pass = 0; in_pass < 2; in_pass++)
+            foreach (phases[phase_index]) begin
+                group = $sformatf("reset in %s", place(in_pass, phases[phase_index]));
+                begin_group(group);
+                for (int asleep = 0; asleep < 2; asleep++)
+                    foreach (reset_offsets[offset_index]) begin
+                        settle();
+                        enter(in_pass, phases[phase_index]);
+                        after_rise(reset_offsets[offset_index]);
+                        set_reset(1'b0);
+                        if (asleep) begin
+                            #100;
+                            set_sleep(1'b1);
+                        end
+                        pause_until($realtime + (offset_index % 2 ? 2 * PERIOD + 150.0 : 300.0));
+                        set_reset(1'b1);
+                        repeat (6) next_rise();
                     end
-                    pause_until($realtime + (offset_index % 2 ? 2 * PERIOD + 150.0 : 300.0));
-                    set_reset(1'b1);
-                    repeat (6) next_rise();
-                end
 
-            // Reset with the clock stopped
-            settle();
-            reach(phases[phase_index]);
-            after_rise(2000);
-            stop_clock();
-            #(PERIOD);
-            set_reset(1'b0);
-            #(PERIOD);
-            set_reset(1'b1);
-            #(PERIOD);
-            start_clock();
-            repeat (8) next_rise();
-            end_group($sformatf("reset in %s", phase_name(phases[phase_index])));
+                // Reset with the clock stopped
+                settle();
+                enter(in_pass, phases[phase_index]);
+                after_rise(2000);
+                stop_clock();
+                #(PERIOD);
+                set_reset(1'b0);
+                #(PERIOD);
+                set_reset(1'b1);
+                #(PERIOD);
+                start_clock();
+                repeat (8) next_rise();
+                end_group(group);
+            end
+
+        // Drop rezero in every phase of a re-zero pass
+        // The pass runs to its end, and TRACK then lasts.
+        foreach (phases[phase_index]) begin
+            group = $sformatf("rezero dropped in %s", place(1'b1, phases[phase_index]));
+            begin_group(group);
+            foreach (offsets[offset_index]) begin
+                settle();
+                reach_pass(phases[phase_index]);
+                after_rise(offsets[offset_index]);
+                set_rezero(1'b0);
+                repeat (TRACK_CYCLES + 8) next_rise();
+            end
+            end_group(group);
         end
+
+        // Raise rezero in every phase of a sleep pass
+        // The first re-zero pass follows 16 cycles after TRACK returns.
+        foreach (phases[phase_index]) begin
+            group = $sformatf("rezero raised in %s", phase_name(phases[phase_index]));
+            begin_group(group);
+            foreach (offsets[offset_index]) begin
+                settle();
+                reach(phases[phase_index]);
+                after_rise(offsets[offset_index]);
+                set_rezero(1'b1);
+                repeat (TRACK_CYCLES + 12) next_rise();
+            end
+            end_group(group);
+        end
+
+        // Time three re-zero passes with rezero held high
+        // These checks read the outputs alone and not the model. Each pass
+        // holds pump_en low for PUMP_OFF, two cycles of HOLD and WAKE, TRACK
+        // lasts 16 cycles between passes, and ready stays high throughout.
+        begin_group("re-zero passes with rezero held high");
+        settle();
+        after_rise(1000);
+        set_rezero(1'b1);
+        cycles = 0;
+        do begin
+            next_rise();
+            cycles++;
+        end while (pump_en === 1'b1 && cycles < WAIT_CYCLES);
+        for (int pass = 0; pass < 3; pass++) begin
+            sequence_seen = '0;
+            cycles = 0;
+            while (pump_en === 1'b0 && cycles < WAIT_CYCLES) begin
+                if (cycles < PASS_CYCLES)
+                    sequence_seen[2 * (PASS_CYCLES - 1 - cycles) +: 2] = dut.phase;
+                if (ready !== 1'b1) begin
+                    pass_errors++;
+                    note($sformatf("ready is %b in cycle %0d of re-zero pass %0d", ready, cycles, pass));
+                end
+                cycles++;
+                next_rise();
+            end
+            if (cycles != PASS_CYCLES || sequence_seen != {PUMP_OFF, HOLD, HOLD, WAKE}) begin
+                pass_errors++;
+                note($sformatf("re-zero pass %0d held the pump off for %0d cycles in phases %b", pass, cycles,
+                               sequence_seen));
+            end
+            cycles = 0;
+            while (pump_en === 1'b1 && cycles < WAIT_CYCLES) begin
+                if (ready !== 1'b1) begin
+                    pass_errors++;
+                    note($sformatf("ready is %b in TRACK after re-zero pass %0d", ready, pass));
+                end
+                cycles++;
+                next_rise();
+            end
+            if (cycles != TRACK_CYCLES) begin
+                pass_errors++;
+                note($sformatf("TRACK after re-zero pass %0d lasted %0d cycles", pass, cycles));
+            end
+        end
+        end_group("re-zero passes with rezero held high");
 
         // Drive random sleep, reset and clock stops
         begin_group("random stimulus");
@@ -594,9 +764,49 @@ module lf_sequencer_tb;
                  RANDOM_CYCLES, holds, resets, stops);
         end_group("random stimulus");
 
+        // Drive random rezero, sleep, reset and clock stops
+        // Changes are rarer here, so that TRACK often lasts long enough for
+        // a re-zero pass.
+        begin_group("random stimulus with rezero");
+        settle();
+        holds = 0;
+        passes = 0;
+        resets = 0;
+        stops = 0;
+        for (int cycle = 0; cycle < REZERO_RANDOM_CYCLES; cycle++) begin
+            next_rise();
+            choice = $urandom(seed) % 1000;
+            offset = 1 + $urandom(seed) % 6248;
+            after_rise(offset);
+            if (choice < 20) begin
+                set_rezero(!rezero);
+            end else if (choice < 35) begin
+                set_sleep(!sleep);
+            end else if (choice < 45) begin
+                set_sleep(!sleep);
+                pause_until($realtime + 1 + $urandom(seed) % 6200);
+                set_sleep(!sleep);
+            end else if (choice < 48) begin
+                set_reset(1'b0);
+                pause_until($realtime + 1 + $urandom(seed) % 12500);
+                set_reset(1'b1);
+            end else if (choice < 51) begin
+                stop_clock();
+                pause_until($realtime + PERIOD + $urandom(seed) % 12500);
+                if ($urandom(seed) % 2)
+                    set_sleep(!sleep);
+                pause_until($realtime + 1 + $urandom(seed) % 6250);
+                start_clock();
+            end
+        end
+        settle();
+        $display("  %0d cycles with %0d passes through HOLD, %0d of them re-zero passes, %0d resets and %0d clock stops",
+                 REZERO_RANDOM_CYCLES, holds, passes, resets, stops);
+        end_group("random stimulus with rezero");
+
         $display("%0.0f reference cycles simulated", $realtime / PERIOD);
-        $display("failure counts: %0d against the model, %0d in pump_en and ready order, %0d in edges, %0d in waits",
-                 model_errors, order_errors, edge_errors, wait_errors);
+        $display("failure counts: %0d against the model, %0d in pump_en and ready order, %0d in edges, %0d in waits, %0d in re-zero passes",
+                 model_errors, order_errors, edge_errors, wait_errors, pass_errors);
         $display("failures = %0d", failures());
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
