@@ -26,7 +26,7 @@ the phases against the reference clock.
             (-)       |
              n -------+-----[S_az]------ vout
 
-    clk_ref, rst_n, sleep -> [lf_sequencer] -> hold, sr_on, pump_on -> [lf_phases] -> switch gates, pump_en
+    clk_ref, rst_n, sleep, rezero -> [lf_sequencer] -> hold, sr_on, pump_on -> [lf_phases] -> switch gates, pump_en
 
 Ports
 -----
@@ -75,6 +75,11 @@ Ports
      - input
      - CMOS
      - hold request, synchronised in the sequencer
+   * - rezero
+     - input
+     - CMOS
+     - re-zero mode, synchronised in the sequencer: while it is high, a pass through HOLD follows every
+       16 cycles of TRACK
    * - vctrl
      - output
      - 0.4 to 0.8 V
@@ -82,8 +87,8 @@ Ports
    * - ready
      - output
      - CMOS
-     - high in TRACK, the same signal as the pump enable; falls at once with sleep and rises only on a
-       rising edge of clk_ref
+     - high in TRACK and through a re-zero pass; falls at once with sleep or reset and rises only with
+       the pump enable, on a rising edge of clk_ref
 
 Operating conditions
 --------------------
@@ -312,8 +317,8 @@ TRACK length
 
 In TRACK the inverting input n floats on C_az, so leakage into n moves the stored offset, and the drift
 appears whole in the next wake step. You should keep each stretch of TRACK within the lengths below,
-which hold the drift within 0.3 mV at any held level. A longer stretch needs a short pass through HOLD to
-re-zero.
+which hold the drift within 0.3 mV at any held level. For a longer stretch, hold rezero high: the
+sequencer then passes through HOLD after every 16 cycles (100 us) of TRACK, with ready high.
 
 The drift rates come from the drift testbench in the sign-off run of the results below, on the extracted
 op-amp core. The lengths are rounded down.

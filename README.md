@@ -18,7 +18,7 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
          (-)       |
           n -------+-----[S_az]------ vout
 
- clk_ref, rst_n, sleep -> [lf_sequencer] -> hold, sr_on, pump_on -> [lf_phases] -> switch gates, pump_en
+ clk_ref, rst_n, sleep, rezero -> [lf_sequencer] -> hold, sr_on, pump_on -> [lf_phases] -> switch gates, pump_en
 ```
 
 ## Results
@@ -141,8 +141,9 @@ The block measures 89.2 by 42.0 um (3,746 um2), and the 2.5 pF Miller capacitor 
 | clk_ref | input | CMOS, 160 kHz | sequencer clock |
 | rst_n | input | CMOS | asynchronous reset into HOLD, on a falling edge |
 | sleep | input | CMOS | hold request, synchronised in the sequencer |
+| rezero | input | CMOS | re-zero mode, synchronised in the sequencer: while it is high, a pass through HOLD follows every 16 cycles of TRACK |
 | vctrl | output | 0.4 to 0.8 V | control voltage, for a 0.5 pF load |
-| ready | output | CMOS | high in TRACK, the same signal as the pump enable; falls at once with sleep and rises only on a rising edge of clk_ref |
+| ready | output | CMOS | high in TRACK and through a re-zero pass; falls at once with sleep or reset and rises only with the pump enable, on a rising edge of clk_ref |
 
 ## Operation
 
@@ -151,11 +152,42 @@ In TRACK the op-amp, with C_az in series with its inverting input, integrates th
 | Phase | Gray code | Pump | S_r | S_b | S_t | S_x | S_az | ready |
 |---|---|---|---|---|---|---|---|---|
 | TRACK | 00 | on | on | off | on | off | off | 1 |
-| PUMP_OFF | 01 | off | on | on | on | off | off | 0 |
-| HOLD | 11 | off | off | off | off | on | on | 0 |
-| WAKE | 10 | off | off, on after half a cycle | as S_r | on | off | off | 0 |
+| PUMP_OFF | 01 | off | on | on | on | off | off | 0 (1 in a re-zero pass) |
+| HOLD | 11 | off | off | off | off | on | on | 0 (1 in a re-zero pass) |
+| WAKE | 10 | off | off, on after half a cycle | as S_r | on | off | off | 0 (1 in a re-zero pass) |
 
-Sleep also cuts the pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped reference. They return on the second rising edge of clk_ref after sleep falls, never between edges. ready is the pump enable itself, so the phase detector leaves reset exactly when the pump is enabled and in step with the reference, also when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
+Sleep also cuts the pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped reference. They return on the second rising edge of clk_ref after sleep falls, never between edges. ready rises only together with the pump enable, so the phase detector leaves reset exactly when the pump is enabled and in step with the reference, also when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
+
+## Re-zero mode
+
+While rezero is high, the sequencer re-zeroes the op-amp by itself. After 16 cycles of TRACK (100 us at 160 kHz) it passes through PUMP_OFF, two cycles of HOLD and WAKE, exactly as a minimum sleep pass does, and returns to TRACK. A pass takes four cycles, and one begins every 20 cycles. Each stretch of TRACK is then 100 us long, within the drift limits under Using the filter at every corner, so the length of tracking is no longer bounded by drift.
+
+ready stays high through a re-zero pass, so the phase detector and the feedback divider keep running and only the pump is gated. If ready fell, the divider would restart on an arbitrary oscillator edge, up to 62.5 ns off at N = 100, which is a 0.25 pC kick at 4 uA in every pass. The pulses that the phase detector gives during a pass are dropped, so the loop runs open for four cycles. ready and the pump enable are two registers, and each rises only on a rising edge of clk_ref.
+
+| Register | Rises | Falls |
+|---|---|---|
+| pump_en | on a rising edge that enters or stays in TRACK, at least a cycle after sleep falls | at once with sleep or reset, and on the rising edge that leaves TRACK |
+| ready | together with pump_en, never in a re-zero pass | only at once with sleep or reset, never on a clock edge |
+
+rezero passes a two-flop synchroniser, as sleep does. A 4-bit counter counts the cycles of TRACK and saturates, so a rezero that rises after 16 or more cycles of TRACK starts PUMP_OFF on the third rising edge of clk_ref after it rises. The other cases are defined as follows:
+
+- rezero that falls during a pass lets the pass run to its end. A fall within the last two cycles of TRACK can still start one pass, because of the synchroniser.
+- rezero that rises during a sleep pass or in a short TRACK starts the first re-zero pass once TRACK has lasted 16 cycles, counted from its start.
+- Sleep during a re-zero pass cuts ready and the pump enable at once. A sleep that rises in PUMP_OFF, or in the last cycle of TRACK before it, keeps HOLD for as long as it is high, as in a sleep pass. A sleep that rises in HOLD or WAKE comes too late to keep HOLD, so WAKE, one or two cycles of TRACK with the pump off and ready low, PUMP_OFF and HOLD follow. Either way the sequencer ends in the normal sleep HOLD with ready low.
+- A sleep pulse that is too short for the synchroniser leaves the pass as it is, but ready stays low until the pump returns in TRACK.
+- Reset and a stopped clock act as in every other phase. Reset enters HOLD with ready low, and with the clock stopped sleep still cuts ready and the pump enable at once.
+
+With rezero low the sequencer behaves cycle for cycle as without the mode. The sequencer testbench checks every case above against its own phase model, with sleep, reset and a stopped clock in every phase of a re-zero pass, and times three passes from the outputs alone.
+
+The rezero testbench tracks with rezero high and up and dn low through three passes. It reads the step of each pass as the wake testbench reads the wake step: vctrl 10 ns before TRACK returns minus vctrl 10 ns before PUMP_OFF. The row rezero_step takes the largest of the three, at 0.6 V held, without mismatch. The figures below come from `signoff sim signoff/azlf.toml rezero --samples 0` at each corner (2026-12-21, 0.6 V held, extracted op-amp core), and the three passes of each run agree within 0.001 mV.
+
+| Corner | Step of each pass | Change of vctrl over the TRACK between passes |
+|---|---|---|
+| typ_1p20V_25C | 0.159 mV | -0.084 mV |
+| slow_1p08V_m40C | 0.112 mV | -0.030 mV |
+| fast_1p32V_85C | 0.315 mV | -0.307 mV |
+
+A pass also gives back the drift of the 16 cycles of TRACK before it, so the step is largest at the fast corner, where the drift is fastest. With up and dn low, vctrl moves the other way in TRACK, and the net change over a pass and the TRACK after it is 0.08 mV or less (slow corner), which the phase detector corrects in a closed loop.
 
 ## Using the filter
 
@@ -167,7 +199,7 @@ The filter places these requirements on the multiplier around it:
 
 - ready low must hold the phase detector and the feedback divider in reset, and its rise releases both. Otherwise TRACK enables the pump onto a phase-detector pulse that has grown through the whole hold. The first comparison then comes one reference cycle after TRACK begins, and the row first_pulse shows that this pulse carries its full charge.
 - clk_ref must run until the sequencer has reached HOLD, two to four cycles after sleep rises. A reference that stops earlier leaves C_I connected to the disabled pump.
-- Leakage into the op-amp input moves the stored offset while the loop tracks, and the drift appears whole in the next wake step. Keep each stretch of TRACK within the lengths below, which hold the drift within 0.3 mV (the drift testbench in the sign-off run of the Results, extracted op-amp core, any held level). A longer stretch needs a short pass through HOLD to re-zero.
+- Leakage into the op-amp input moves the stored offset while the loop tracks, and the drift appears whole in the next wake step. Keep each stretch of TRACK within the lengths below, which hold the drift within 0.3 mV (the drift testbench in the sign-off run of the Results, extracted op-amp core, any held level). For a longer stretch, hold rezero high (see Re-zero mode).
 
 | Corner | Drift | Longest TRACK for 0.3 mV |
 |---|---|---|
