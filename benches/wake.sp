@@ -28,6 +28,7 @@ vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 0.5u 0 0.502u {vdd})
 xbrst rst_n rst_src vdig 0 sg13g2_buf_1
 vslp slp_src 0 pwl(0 0 {tsleep_on} 0 {tsleep_on+2n} {vdd} {tsleep_off} {vdd} {tsleep_off+2n} 0)
 xbslp sleep slp_src vdig 0 sg13g2_buf_1
+xbrezero rezero 0 vdig 0 sg13g2_buf_1
 xbup up 0 vdig 0 sg13g2_buf_1
 xbdn dn 0 vdig 0 sg13g2_buf_1
 visel1 isel1_src 0 {floor(isel/2)*vdd}
@@ -40,7 +41,7 @@ xbrsel1 rsel1 rsel1_src vdig 0 sg13g2_buf_1
 xbrsel0 rsel0 rsel0_src vdig 0 sg13g2_buf_1
 
 * filter and oscillator input
-xtop vdd 0 ibias vref up dn isel1 isel0 rsel1 rsel0 clk_ref rst_n sleep vctrl ready lf_top
+xtop vdd 0 ibias vref up dn isel1 isel0 rsel1 rsel0 clk_ref rst_n sleep rezero vctrl ready lf_top
 cosc vctrl 0 0.5p
 
 * held nodes start at the held level
