@@ -1,6 +1,6 @@
 re-zero passes of the auto-zeroed loop filter
 * The operating point is taken in HOLD, with the op-amp in unity feedback, x, n and vout preset to
-* vref and t, t' and the resistor nodes to vhold by .ic, as in the wake testbench. Reset keeps HOLD
+* vref and t, t' and the node of C_I to vhold by .ic, as in the wake testbench. Reset keeps HOLD
 * for two cycles, rezero rises before the first clock edge, and the loop then tracks with up and dn
 * low. After every 16 cycles of TRACK the sequencer passes through PUMP_OFF, two cycles of HOLD and
 * WAKE with ready high. pump_on is probed inside lf_top, where it marks each pass.
@@ -10,7 +10,7 @@ re-zero passes of the auto-zeroed loop filter
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../cells/lf_top.spice
-.param vdd=1.2 vhold=0.6 rsel=0
+.param vdd=1.2 vhold=0.6 rsel=0 isel=0
 .param tref=6.25u
 
 * supplies and references
