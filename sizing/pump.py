@@ -41,6 +41,14 @@ CASCODE = {"nmos": ("nmos", 1.0, 22, 0.15, 1), "pmos": ("pmos", 0.3, 8, 0.3, 2)}
 SWITCH_UM = {"nmos": 0.5, "pmos": 0.3}
 SWITCH_LENGTH_UM = 0.13
 PARK_UM = (0.15, 0.13)
+MIN_WIDTH_UM = 0.15
+
+# 1 uA leg of the third range
+# Two PMOS fingers in series read 1% above half a finger in the kit's model, so the PMOS source is one
+# finger of twice the length. Its cascode at the narrowest width leaves it about 40 mV more Vds than
+# the reference, which it takes back by a 1% narrower finger.
+LOW_CURRENT = 1e-6
+LOW_PMOS_NARROWING = 0.01
 
 SINK_CASCODE_SHIFT = 0.25
 SOURCE_CASCODE_SHIFT = 0.35
@@ -105,12 +113,41 @@ def leg_rows(fingers, side, leg, count):
     return rows
 
 
+def low_leg_rows(fingers):
+    """Rows of the 1 uA leg, whose sources are fingers of twice the length.
+
+    Two NMOS fingers in series make the sink, and one PMOS finger of twice the length the source,
+    narrowed for the larger Vds that its short cascode leaves it. The cascodes keep the density of the
+    others, and the NMOS switches keep the unit leg's width, whose edge charge balances the DN side's.
+    """
+    rows = []
+    for side in ("nmos", "pmos"):
+        prefix = "sink" if side == "nmos" else "source"
+        width, length, gm_id, _ = fingers[(side, "source")]
+        if side == "nmos":
+            rows.append((f"{prefix}_low_source", width, length, gm_id, LOW_CURRENT, 2))
+        else:
+            rows.append((f"{prefix}_low_source", round(width * (1 - LOW_PMOS_NARROWING), 2), 2 * length, gm_id,
+                         LOW_CURRENT, 1))
+        switch_um = SWITCH_UM["nmos"] if side == "nmos" else MIN_WIDTH_UM
+        for role in ("switch", "spill"):
+            rows.append((f"{prefix}_low_{role}", switch_um, SWITCH_LENGTH_UM, None, LOW_CURRENT, 1))
+        width, length, gm_id, _ = fingers[(side, "cascode")]
+        share = CASCODE[side][4]
+        cascode_um = max(MIN_WIDTH_UM, round(width * LOW_CURRENT / (share * FINGER), 2))
+        for role in ("cascode", "dump"):
+            rows.append((f"{prefix}_low_{role}", cascode_um, length, gm_id, LOW_CURRENT, 1))
+        rows.append((f"{prefix}_low_park", *PARK_UM, None, 0.0, 1))
+    return rows
+
+
 def pump_rows(fingers):
     """Rows of name, W um, L um, gm/ID, drain current, copies of lf_pump."""
     rows = []
     for side in ("nmos", "pmos"):
         for leg, count in (("unit", UNIT_FINGERS), ("leg", LEG_FINGERS)):
             rows += leg_rows(fingers, side, leg, count)
+    rows += low_leg_rows(fingers)
 
     # references keep a conducting switch and a cascode like a leg, without the dummy path
     for side, name, count in (("pmos", "source_ref", SOURCE_REF_FINGERS), ("pmos", "sink_feed", SINK_REF_FINGERS),
