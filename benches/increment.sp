@@ -58,7 +58,7 @@ cosc2 vctrl2 0 0.5p
 .ic v(vctrl1)=0.45 v(xup.tp)=0.45 v(xup.xfilt.ci)=0.45 v(xup.x)=0.4 v(xup.n)=0.4 v(xup.vout)=0.4
 .ic v(vctrl2)=0.75 v(xdn.tp)=0.75 v(xdn.xfilt.ci)=0.75 v(xdn.x)=0.4 v(xdn.n)=0.4 v(xdn.vout)=0.4
 
-* feedback capacitance copy, S_r closed and R_z halved so that C_I charges within the run
+* feedback capacitance copy, S_r closed and R_z at its shortest so that C_I charges within the run
 * Its switch gates run from the bench supply, so that its step current carries nothing of the IP.
 vcx cx 0 0.4
 vct ct 0 pwl(0 0.5 1u 0.5 1.01u 0.6)
@@ -83,9 +83,11 @@ let rzc = 2e-12 * (2.6e6 * long + 1.3e6 / (1 + short) * (1 - long))
 * feedback capacitance from the step charge
 * The C_I branch settles as one exponential on top of the junction leakage of the copy, so the leakage
 * before the step is taken off, and the charge still to come is i(T) tau, with tau from the decay
-* between T - 10 us and T.
-let tend = time[length(time) - 1] - 1e-8
-let tmid = tend - 10u
+* between T - 10 us and T. T is 60 us after the step at every isel, because the leakage of the copy
+* moves after the step, and a later T lets that move pass for the tail (2% more C_F at 85 C, fast,
+* with T at 140 us).
+let tend = 61u
+let tmid = 51u
 meas tran ibase find i(vct) at=0.9u
 meas tran qstep integ i(vct) from=1u to=$&tend
 meas tran iend find i(vct) at=$&tend

@@ -136,8 +136,8 @@ The block measures 89.2 by 42.0 um (3,746 um2), and the 2.5 pF Miller capacitor 
 | ibias | input | 2 uA into the pin | reference current, sunk by an NMOS diode |
 | vref | input | 0.40 V | op-amp non-inverting input and hold clamp |
 | up, dn | input | CMOS | phase-detector pulses; up raises vctrl |
-| isel | input | CMOS | pump current: 0 gives 4 uA, 1 gives 16 uA |
-| rsel | input | CMOS | zero resistor: 0 gives 1.3 MOhm, 1 gives 0.65 MOhm; the shorting switch is open whenever S_r is |
+| isel1, isel0 | input | CMOS | pump current code: 0 gives 4 uA, 1 gives 16 uA, 2 and 3 give 1 uA |
+| rsel1, rsel0 | input | CMOS | zero resistor code: 0 gives 1.3 MOhm, 1 gives 0.65 MOhm, 2 and 3 give 2.6 MOhm; the shorting switches are open whenever S_r is |
 | clk_ref | input | CMOS, 160 kHz | sequencer clock |
 | rst_n | input | CMOS | asynchronous reset into HOLD, on a falling edge |
 | sleep | input | CMOS | hold request, synchronised in the sequencer |
