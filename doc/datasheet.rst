@@ -55,14 +55,14 @@ Ports
      - input
      - CMOS
      - phase-detector pulses, up raises vctrl
-   * - isel
+   * - isel1, isel0
      - input
      - CMOS
-     - pump current, 0 gives 4 uA and 1 gives 16 uA
-   * - rsel
+     - pump current code, 0 gives 4 uA, 1 gives 16 uA, 2 and 3 give 1 uA
+   * - rsel1, rsel0
      - input
      - CMOS
-     - zero resistor R_z, 0 gives 1.3 MOhm and 1 gives 0.65 MOhm
+     - zero resistor R_z code, 0 gives 1.3 MOhm, 1 gives 0.65 MOhm, 2 and 3 give 2.6 MOhm
    * - clk_ref
      - input
      - CMOS, 160 kHz
@@ -230,8 +230,10 @@ Pump current and zero resistor
 
 You should set isel = rsel. The pairing of 4 uA with 1.3 MOhm places the crossover of the multiplier loop
 near a tenth of the reference. The pairing of 16 uA with 0.65 MOhm doubles it, with less phase margin,
-and suits short acquisition bursts. 16 uA with the full R_z is unstable because of the sampling delay of
-the reference, so you must not use it.
+and suits short acquisition bursts. The pairing of 1 uA with 2.6 MOhm places the crossover near a
+twentieth of the reference with the zero four times below it, for long tracking with low spurs. 16 uA
+with 1.3 or 2.6 MOhm is unstable because of the sampling delay of the reference, so you must not use it.
+Code 3 of either select behaves as code 2.
 
 The model bench computes the phase margin and the gain margin of the sampled loop for each pairing, with
 R_z, C_I and C_p measured at res and cap wcs, typ and bcs on typical transistors, for a multiplier of
@@ -257,16 +259,36 @@ figure below shows the open loop of each pairing with the nominal filter.
      - 10.5 kHz
      - 47.3, 43.3, 38.8 deg
      - 15.2, 15.6, 16.1 dB
+   * - 2, 2 (1 uA, 2.6 MOhm)
+     - 7.8 kHz
+     - 60.1, 60.2, 58.5 deg
+     - 21.8, 21.3, 21.1 dB
+   * - 0, 2 (4 uA, 2.6 MOhm)
+     - 26.3 kHz
+     - 37.6, 41.2, 44.5 deg
+     - 9.8, 9.2, 9.0 dB
+   * - 2, 0 (1 uA, 1.3 MOhm)
+     - 5.0 kHz
+     - 49.5, 45.2, 40.2 deg
+     - 23.5, 23.5, 23.8 dB
+   * - 2, 1 (1 uA, 0.65 MOhm)
+     - 4.3 kHz
+     - 28.5, 25.2, 22.0 deg
+     - 27.3, 27.6, 28.1 dB
    * - 1, 0 (16 uA, 1.3 MOhm)
      - none
      - unstable
      - -0.5, -0.6, -0.3 dB
+   * - 1, 2 (16 uA, 2.6 MOhm)
+     - none
+     - unstable
+     - -2.3, -2.8, -3.0 dB
 
 The pairing of 16 uA with 0.65 MOhm keeps only 3.2 dB of gain margin, so an oscillator gain more than
 about 40% above 2 MHz/V makes it unstable. Bound the oscillator gain accordingly if you use it.
 
-The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA or 50 ns at
-16 uA. Pulses in lock are far shorter, but long acquisition pulses saturate the output for a while.
+The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA, 50 ns at
+16 uA or 800 ns at 1 uA. Pulses in lock are far shorter, but long acquisition pulses saturate the output for a while.
 
 Charge pump
 -----------

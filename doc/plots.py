@@ -38,7 +38,7 @@ HOLD_BENCH_US = 50.0
 # nominal filter of lf_filter
 INTEGRATING = 30e-12
 PROPORTIONAL = 2e-12
-ZERO_RESISTORS = {0: 1.3e6, 1: 0.65e6}
+ZERO_RESISTORS = {0: 1.3e6, 1: 0.65e6, 2: 2.6e6}
 
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
@@ -230,7 +230,7 @@ def read_model(path):
 
 
 def nominal_loops():
-    """[(isel, rsel, Loop)] of the four pairings with the nominal filter"""
+    """[(isel, rsel, Loop)] of every pairing with the nominal filter"""
     return [(isel, rsel, Loop(PUMP_CURRENTS[isel], ZERO_RESISTORS[rsel], INTEGRATING, PROPORTIONAL))
             for isel in PUMP_CURRENTS for rsel in ZERO_RESISTORS]
 
@@ -322,8 +322,9 @@ def plot_loop(folder):
     frequency = np.geomspace(1e3, 80e3, 200)
     omega = 2 * np.pi * frequency
 
-    # draw the sampled and continuous loop of each pairing
-    for index, (isel, rsel, loop) in enumerate(nominal_loops()):
+    # draw the sampled and continuous loop of each recommended pairing
+    matched = [(isel, rsel, loop) for isel, rsel, loop in nominal_loops() if isel == rsel]
+    for index, (isel, rsel, loop) in enumerate(matched):
         colour = f"C{index}"
         label = f"isel={isel} rsel={rsel}, {loop.current * 1e6:.0f} uA, {loop.resistance / 1e6:.2g} MOhm"
         if not loop.stable():
@@ -346,13 +347,13 @@ def plot_loop(folder):
     gain_axes.legend(fontsize=7)
     save(figure, folder / "loop_gain.png",
          "Model with the nominal filter (C_I 30 pF, C_p 2 pF), not from a simulation run. "
-         "Solid: sampled loop. Dotted: continuous loop. The phase depends on rsel alone.")
+         "Solid: sampled loop. Dotted: continuous loop. Pairings with isel = rsel.")
 
 
 def plot_mismatch(rows, run, folder):
     figure, (axes,) = new_figure()
     for (corner, isel), curve in mismatch_curves(rows).items():
-        axes.plot([point[0] for point in curve], [point[1] for point in curve], "o-" if isel == 0 else "s--",
+        axes.plot([point[0] for point in curve], [point[1] for point in curve], ("o-", "s--", "^-.")[isel],
                   color=COLOURS.get(corner, "black"), label=f"{corner}, isel={isel}")
 
     axes.set_xlabel("output voltage (V)")
@@ -370,9 +371,9 @@ def plot_increment(rows, run, folder):
 
     # draw one panel for each direction, with both currents and the limits
     for axes, (direction, title) in zip(panels, (("up", "UP"), ("down", "DN"))):
-        for isel, offset in ((0, -0.2), (1, 0.2)):
+        for isel, offset in ((0, -0.27), (1, 0.0), (2, 0.27)):
             heights = [errors.get((direction, corner, isel), np.nan) for corner in CORNERS]
-            axes.bar(positions + offset, heights, 0.4, label=f"isel={isel}", color=f"C{isel}")
+            axes.bar(positions + offset, heights, 0.27, label=f"isel={isel}", color=f"C{isel}")
         for limit in (-INCREMENT_LIMIT_PCT, INCREMENT_LIMIT_PCT):
             axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
         axes.set_xticks(positions, [corner.split("_")[0] for corner in CORNERS])

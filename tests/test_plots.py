@@ -92,11 +92,13 @@ def test_model_droop_rates_and_steps(tmp_path):
 
 
 def test_nominal_pairings():
-    print("nominal loops: 16 uA with the full R_z is the unstable pairing")
+    print("nominal loops: 16 uA with 1.3 or 2.6 MOhm are the unstable pairings")
     loops = {(isel, rsel): loop for isel, rsel, loop in plots.nominal_loops()}
     assert loops[1, 0].current == pytest.approx(16e-6)
+    assert loops[2, 0].current == pytest.approx(1e-6)
     assert loops[0, 1].resistance == pytest.approx(0.65e6)
-    assert {key for key, loop in loops.items() if not loop.stable()} == {(1, 0)}
+    assert loops[0, 2].resistance == pytest.approx(2.6e6)
+    assert {key for key, loop in loops.items() if not loop.stable()} == {(1, 0), (1, 2)}
 
 
 def test_phase_stays_within_minus_360_and_zero():

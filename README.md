@@ -191,9 +191,17 @@ A pass also gives back the drift of the 16 cycles of TRACK before it, so the ste
 
 ## Using the filter
 
-Use isel = rsel. The 4 uA and 1.3 MOhm pairing places the crossover near a tenth of the reference, with 54 to 56 degrees and 11.5 dB of margin in the sampled loop (model bench, passives wcs to bcs, N = 100, 2 MHz/V). 16 uA with 0.65 MOhm doubles the crossover for short acquisition bursts, with 37 to 38 degrees but only 3.2 to 4.0 dB of gain margin, so bound the oscillator gain if you use it. 16 uA with the full R_z is unstable at every corner.
+Use isel = rsel. The three pairings trade acquisition speed for spur and noise bandwidth:
 
-The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA or 50 ns at 16 uA, so long acquisition pulses saturate the output for a while.
+| Pairing (isel = rsel) | Current, R_z | Crossover | Sampled phase margin | Gain margin | Use |
+|---|---|---|---|---|---|
+| 0 | 4 uA, 1.3 MOhm | 15.3 to 17.2 kHz, near f_ref / 10 | 54 to 56 deg | 11.5 to 11.7 dB | the default |
+| 1 | 16 uA, 0.65 MOhm | 36 to 40 kHz | 37 to 38 deg | 3.2 to 4.0 dB | short acquisition bursts; bound the oscillator gain |
+| 2 | 1 uA, 2.6 MOhm | 7.3 to 8.2 kHz, near f_ref / 20 | 58.5 to 60.2 deg | 21 to 22 dB | long tracking with low spurs |
+
+The margins come from the model bench of the sign-off run in the Results (model/loop_margin.py, passives at res and cap wcs, typ and bcs, N = 100, 2 MHz/V). Code 3 of either select behaves as code 2. A mixed pairing is stable except 16 uA with 1.3 or 2.6 MOhm, but its margins are lower; the datasheet lists all nine.
+
+The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA, 50 ns at 16 uA or 800 ns at 1 uA, so long acquisition pulses saturate the output for a while.
 
 The filter places these requirements on the multiplier around it:
 
