@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
-.PHONY: all sizing rtl wake layout layout-png test unit rtl-test signoff crossings flow budget clean
+.PHONY: all sizing rtl wake layout layout-png test unit rtl-test signoff crossings flow budget wake-noise clean
 
 all: sizing rtl layout wake
 
@@ -96,6 +96,27 @@ budget: rtl layout
 	    > build/budget-$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) model/budget.py build/budget doc/error_budget_table.rst
+
+# wake step with a seeded noise source at the op-amp input, ten seeds against the model, outside CI
+WAKE_NOISE_CONFIG := wake_noise/azlf_wake_noise.toml
+WAKE_NOISE_POINT := --corner typ_1p20V_25C --samples 0
+WAKE_NOISE_SEEDS := 1$(COMMA)2$(COMMA)3$(COMMA)4$(COMMA)5$(COMMA)6$(COMMA)7$(COMMA)8$(COMMA)9$(COMMA)10
+
+build/wake_noise/netlist/wake.sp: wake_noise/netlist.py wake_noise/source.py cells/lf_core.spice cells/lf_top.spice cells/lf_opamp_core.spice benches/wake.sp
+	$(PYTHON) -m wake_noise.netlist $(@D)
+
+# run one group and keep its command line at the top of its log
+define wake_noise_group
+	echo '$$ $(SIGNOFF) sim $(WAKE_NOISE_CONFIG) $(2) $(strip $(WAKE_NOISE_POINT) $(3)) -j $(4) --out build/wake_noise/$(1)' > build/wake_noise/$(1).log
+	$(SIGNOFF) sim $(WAKE_NOISE_CONFIG) $(2) $(strip $(WAKE_NOISE_POINT) $(3)) -j $(4) --out build/wake_noise/$(1) >> build/wake_noise/$(1).log 2>&1
+endef
+
+wake-noise: rtl layout build/wake_noise/netlist/wake.sp
+	rm -rf build/wake_noise/seeds build/wake_noise/zero build/wake_noise/model build/wake_noise/*.log
+	$(call wake_noise_group,seeds,wake_noise,--at noise_seed=$(WAKE_NOISE_SEEDS) --at vhold=0.6,$(JOBS))
+	$(call wake_noise_group,zero,wake_noise,--at noise_seed=1 --at noise_scale=0 --at vhold=0.6,1)
+	$(call wake_noise_group,model,noise_model,,1)
+	$(PYTHON) wake_noise/collect.py build/wake_noise doc/noise_transient_table.rst
 
 # run the sequencer through the kit's stock OpenROAD flow, outputs under build/flow/run
 flow:
