@@ -58,11 +58,11 @@ cosc2 vctrl2 0 0.5p
 .ic v(vctrl1)=0.45 v(xup.tp)=0.45 v(xup.xfilt.ci)=0.45 v(xup.x)=0.4 v(xup.n)=0.4 v(xup.vout)=0.4
 .ic v(vctrl2)=0.75 v(xdn.tp)=0.75 v(xdn.xfilt.ci)=0.75 v(xdn.x)=0.4 v(xdn.n)=0.4 v(xdn.vout)=0.4
 
-* feedback capacitance copy, S_r closed and R_z at its shortest so that C_I charges within the run
+* feedback capacitance copy, S_r and S_b closed and R_z at its shortest, so that C_I charges within 4 us
 * Its switch gates run from the bench supply, so that its step current carries nothing of the IP.
 vcx cx 0 0.4
 vct ct 0 pwl(0 0.5 1u 0.5 1.01u 0.6)
-xfc vdig 0 cx ct ctp 0 vdig vdig 0 0 vdig lf_filter
+xfc vdig 0 cx ct ctp 0 vdig vdig 0 vdig 0 lf_filter
 
 * Use KLU, because the default solver finds no operating point for this deck at fs.
 .option klu
@@ -81,19 +81,15 @@ let short = v(rsel0_pin)[0] gt vth
 let rzc = 2e-12 * (2.6e6 * long + 1.3e6 / (1 + short) * (1 - long))
 
 * feedback capacitance from the step charge
-* The C_I branch settles as one exponential on top of the junction leakage of the copy, so the leakage
-* before the step is taken off, and the charge still to come is i(T) tau, with tau from the decay
-* between T - 10 us and T. T is 60 us after the step at every isel, because the leakage of the copy
-* moves after the step, and a later T lets that move pass for the tail (2% more C_F at 85 C, fast,
-* with T at 140 us).
-let tend = 61u
-let tmid = 51u
+* The charge is read 40 us after the step at every isel, ten time constants of the C_I branch. The
+* junction leakage of the copy moves at the step, so the mean of the leakage before the step and at the
+* read is taken off. A read as late as the increment's, 140 us at isel = 2, let that move pass for a
+* settling tail and gave 2% more C_F at 85 C on the fast corner.
+let tend = 41u
 meas tran ibase find i(vct) at=0.9u
 meas tran qstep integ i(vct) from=1u to=$&tend
 meas tran iend find i(vct) at=$&tend
-meas tran imid find i(vct) at=$&tmid
-let tau = 10u / ln((imid - ibase) / (iend - ibase))
-let cfb = -(qstep - ibase * (tend - 1u) + (iend - ibase) * tau) / 0.1
+let cfb = -(qstep - (ibase + iend) / 2 * (tend - 1u)) / 0.1
 
 * pulse width at the pump pins
 meas tran tw_up trig v(up1) val=$&vth rise=1 targ v(up1) val=$&vth fall=1

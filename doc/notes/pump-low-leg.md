@@ -20,3 +20,7 @@ The PMOS cascode is 0.15 by 0.3 um, the unit's length at the narrowest width. It
 ## R_z of four quarters
 
 R_z is four rppd segments of 2500 squares (650 kOhm each), and codes 0 and 1 close a switch from the second or the first tap to t'. The testbench decks that preset the middle of R_z by .ic now preset only its ends, because the increment testbench, which runs with KLU, stopped with "doAnalyses: out of memory" on an .ic at the node between the third and fourth quarter. The chain takes its level from its ends at the operating point.
+
+## Increment at 1 uA
+
+The increment testbench reads the rise 12 R_z C_p after the last pulse, 62 us at 2.6 MOhm, and its copy of lf_filter for C_F ran to the same time. At 85 C on the fast corner increment_up_isel2 and increment_down_isel2 read 5.5% and 6.1% (limit 5%), with C_F at 30.09 pF against 29.52 pF in the isel = 0 run of the same corner. The copy's junction leakage moves when its t steps, and over 140 us the tail fit took that move for a settling tail. The copy now closes S_b as well, so C_I charges with a 4 us time constant, and C_F is read 40 us after the step at every isel, with the mean of the leakage before the step and at the read taken off. C_F then reads 29.45 pF at the fast corner and 32.59 pF at typical for every isel, and the third range reads 3.2% up and 3.8% down at the fast corner.
