@@ -299,8 +299,11 @@ signoff/azlf.toml`` runs it at every landing.
    * - N4
      - serious
      - A re-zero pass that drops ready would restart the divider on an arbitrary oscillator edge.
-     - Not in this change; it belongs to the re-zero mode.
-     - None yet.
+     - ready and pump_en are two registers. ready holds its level outside TRACK and rises only with pump_en
+       on the clock edge into TRACK, so it stays high through a re-zero pass and only the pump is gated.
+     - sequencer_bench and sequencer_reset (CI, Icarus), which check the mode against the testbench's phase
+       model with sleep, reset and a stopped clock in every phase of a pass; the project's row rezero_step
+       (CI, three passes at every corner).
    * - N5
      - serious
      - Once the pump and the switches are drawn, patches that edit only their SPICE cells no longer reach the
