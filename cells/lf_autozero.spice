@@ -2,15 +2,17 @@
 .subckt lf_autozero vdd vss x n vout t vref az sx st st_b
 
 * offset storage
-* Leakage into n while tracking moves the stored offset at I / C_az, so C_az is as large as the
-* auto-zero loop's phase margin allows. It lies outside the filter's 40 pF budget.
-xcaz n x cap_cmim w=73u l=73u ; C_az = 8 pF, 1.6 mV/ms at the fast corner, 7.2 pF there
+* Leakage into n while tracking moves the stored offset at I / C_az, mostly the gate current of the
+* op-amp's input pair. C_az grew with the pair's gate area, three times each, so that the drift stays
+* near 2 mV/ms at the fast corner. It lies outside the filter's 40 pF budget.
+xcaz n x cap_cmim w=126.5u l=126.5u ; C_az = 24 pF, 2.1 mV/ms at the fast corner, 21.6 pF there
 
 * S_az, op-amp into unity feedback
 * Shortest channel of the range, so that the charge it leaves on n at wake is small. Its width is
-* twice the narrowest, because S_az and C_az place a pole in the auto-zero feedback, and this keeps
-* that loop's margin at 61 degrees on the fast corner. It has no dummy on n, because a dummy held on
-* through TRACK leaks about 110 pA of gate current into C_az at 85 C on the fast corner.
+* twice the narrowest, because S_az and C_az place a pole in the auto-zero feedback. It did not grow
+* with C_az: the pole fell three times lower, and the loop still keeps 76 degrees on the fast corner.
+* It has no dummy on n, because a dummy held on through TRACK leaks about 110 pA of gate current into
+* C_az at 85 C on the fast corner.
 xsaz n az vout vss sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u ; 3.4 kOhm at 0.40 V on the slow corner
 
 * S_x, summing node to the reference

@@ -177,26 +177,32 @@ def rppd(length, right, centre):
     return (right - length - 0.28, centre), (right + 0.28, centre)
 
 
-# PMOS mirror bank: two rows facing a shared iop gate bar
-# Fingers pair up on a drain strip, mirrored about x = 0 in each row.
-BANK_LENGTH, BANK_WIDTH, BANK_FINGERS = 2.0, 6.43, 18
+# PMOS mirror bank: two rows facing a shared gate bar
+# Fingers pair up on a drain strip. The tail and xm7 sit mirrored about x = 0, and the diode xmref and
+# xmbp take the last strip of each row, so that their gates on iop can be cut from the filtered line ib.
+BANK_LENGTH, BANK_WIDTH, BANK_FINGERS = 2.0, 6.43, 30
 bank_x = -(BANK_FINGERS * (BANK_LENGTH + 0.38) + 0.3) / 2
 lower = Mos("pmos", BANK_WIDTH, BANK_LENGTH, BANK_FINGERS, bank_x, 0.0)
 upper = Mos("pmos", BANK_WIDTH, BANK_LENGTH, BANK_FINGERS, bank_x, BANK_WIDTH + 0.86)
-upper_drains = ["out", "out", "out", "tail", "iop", "tail", "out", "out", "out"]
-lower_drains = ["out", "out", "out", "tail", "vb", "tail", "out", "out", "out"]
+SIDE = ["out"] * 4 + ["tail"] * 3
+upper_drains = SIDE + SIDE[::-1] + ["iop"]
+lower_drains = SIDE + SIDE[::-1] + ["vb"]
+LAST = BANK_FINGERS - 1
+OUT_LAST = 2 * upper_drains.index("iop") - 1
 
-# Join every bank gate to iop
+# Join the bank gates in one bar, cut before the last two fingers
 for index in range(BANK_FINGERS):
     lower.poly(index, lower.top + 0.5)
     upper.poly(index, upper.bottom - 0.5)
-box(POLY, lower.gate(0)[0], lower.top + 0.18, lower.gate(BANK_FINGERS - 1)[1], upper.bottom - 0.18)
+box(POLY, lower.gate(0)[0], lower.top + 0.18, lower.gate(LAST - 2)[1], upper.bottom - 0.18)
+box(POLY, lower.gate(LAST - 1)[0], lower.top + 0.18, lower.gate(LAST)[1], upper.bottom - 0.18)
 box(PSD, lower.x - 0.18, lower.top, -lower.x + 0.18, upper.bottom)
-iop_y = (lower.top + upper.bottom) / 2
+gate_y = (lower.top + upper.bottom) / 2
 for index in range(BANK_FINGERS):
-    contact(lower.gate_centre(index), iop_y)
-box(METAL1, lower.gate_centre(0) - 0.13, iop_y - 0.13, lower.gate_centre(BANK_FINGERS - 1) + 0.13, iop_y + 0.13)
-label("iop", METAL1, 0.0, iop_y)
+    contact(lower.gate_centre(index), gate_y)
+box(METAL1, lower.gate_centre(0) - 0.13, gate_y - 0.13, lower.gate_centre(LAST - 2) + 0.13, gate_y + 0.13)
+box(METAL1, lower.gate_centre(LAST - 1) - 0.13, gate_y - 0.13, lower.gate_centre(LAST) + 0.13, gate_y + 0.13)
+label("iop", METAL1, lower.gate_centre(LAST), gate_y)
 
 # Tie the bank's n-well to vdd with a ring
 ring_inner = upper.x + upper.fingers * upper.pitch + 0.3 + 0.23
@@ -217,6 +223,7 @@ for index in range(0, BANK_FINGERS + 1, 2):
 OUT_UPPER, TAIL_UPPER = upper.bottom + 0.7, upper.bottom + 1.7
 OUT_LOWER, TAIL_LOWER, VB_LOWER = lower.top - 0.7, lower.top - 1.7, lower.top - 2.7
 OUT_X = ring[0] - 1.0
+tail_strips = [2 * pair + 1 for pair, net in enumerate(upper_drains) if net == "tail"]
 for row, drains, out_y, tail_y in ((upper, upper_drains, OUT_UPPER, TAIL_UPPER), (lower, lower_drains, OUT_LOWER, TAIL_LOWER)):
     for pair, net in enumerate(drains):
         index = 2 * pair + 1
@@ -224,33 +231,38 @@ for row, drains, out_y, tail_y in ((upper, upper_drains, OUT_UPPER, TAIL_UPPER),
             row.via(index, out_y)
         elif net == "tail":
             row.via(index, tail_y)
-    hwire(METAL2, OUT_X - 0.2, row.strip(17) + 0.2, out_y)
-    hwire(METAL2, row.strip(7) - 0.2, row.strip(11) + 0.2, tail_y)
+    hwire(METAL2, OUT_X - 0.2, row.strip(OUT_LAST) + 0.2, out_y)
+    hwire(METAL2, row.strip(tail_strips[0]) - 0.2, row.strip(tail_strips[-1]) + 0.2, tail_y)
 label("out", METAL2, OUT_X, OUT_UPPER)
 
 # Make the reference pair a diode
-upper.extend(9, iop_y)
+upper.extend(BANK_FINGERS - 1, gate_y)
 
 # Third-metal lines down the middle
-TAIL_X, VB_X, D1_X, D2_X = -1.19, 1.19, -3.4, 3.4
+TAIL_X, VB_X, D1_X, D2_X = -1.19, 1.19, -4.4, 4.4
 
 # Input pair in its own well, tied to tail
-# Fingers run dummy, A, B, B, A, dummy; A is xm1 on inn, B is xm2 on inp, and the dummies sit on d1.
-PAIR_LENGTH, PAIR_WIDTH = 1.0, 2.97
-pair_x = -(6 * (PAIR_LENGTH + 0.38) + 0.3) / 2
-pair = Mos("pmos", PAIR_WIDTH, PAIR_LENGTH, 6, pair_x, ring[1] - 0.3 - 1.8 - 0.3 - 0.6 - 1.0 - PAIR_WIDTH)
+# Fingers run dummy, then A, B, B, A four times, then dummy; A is xm1 on inn, B is xm2 on inp, and the
+# dummies sit on d1. The A drains (d1) and the B drains (d2) alternate with the shared tail strips.
+PAIR_LENGTH, PAIR_WIDTH, PAIR_FINGERS = 0.5, 4.46, 18
+A_FINGERS = [finger for group in range(4) for finger in (4 * group + 1, 4 * group + 4)]
+B_FINGERS = [finger for group in range(4) for finger in (4 * group + 2, 4 * group + 3)]
+D1_STRIPS, D2_STRIPS = (1, 5, 9, 13, 17), (3, 7, 11, 15)
+TAIL_STRIPS = tuple(range(2, 17, 2))
+pair_x = -(PAIR_FINGERS * (PAIR_LENGTH + 0.38) + 0.3) / 2
+pair = Mos("pmos", PAIR_WIDTH, PAIR_LENGTH, PAIR_FINGERS, pair_x, ring[1] - 0.3 - 1.8 - 0.3 - 0.6 - 1.0 - PAIR_WIDTH)
 
 # Join the A fingers above the pair, clear of the B fingers' ends
-inn_y = pair.bar((1, 4), pair.top + 0.36, pair.top + 0.76)
+inn_y = pair.bar(A_FINGERS, pair.top + 0.36, pair.top + 0.76)
 label("inn", METAL1, 0.0, inn_y)
 
-# Join the B fingers below the pair
-inp_y = pair.bar((2, 3), pair.bottom - 0.61, pair.bottom - 0.25)
+# Join the B fingers below the pair, clear of the A fingers' ends
+inp_y = pair.bar(B_FINGERS, pair.bottom - 0.76, pair.bottom - 0.36)
 label("inp", METAL1, 0.0, inp_y)
 
 # Tie each dummy's gate and both ends to d1
-for dummy, strips in ((0, (0, 1)), (5, (5, 6))):
-    pair.poly(dummy, pair.bottom - 0.61)
+for dummy, strips in ((0, (0, 1)), (PAIR_FINGERS - 1, (PAIR_FINGERS - 1, PAIR_FINGERS))):
+    pair.poly(dummy, pair.bottom - 0.76)
     contact(pair.gate_centre(dummy), inp_y)
     for index in strips:
         pair.extend(index, inp_y)
@@ -263,13 +275,14 @@ box(NWELL, pair.x - 0.5, pair.bottom - 0.31, -pair.x + 0.5, pair_tap[3] + 0.3)
 
 # Collect the pair's drains and sources on second metal
 D1_PAIR, TAIL_PAIR, D2_PAIR = pair.bottom + 0.55, pair.bottom + PAIR_WIDTH / 2, pair.top - 0.55
-for index in (1, 5):
+for index in D1_STRIPS:
     pair.via(index, D1_PAIR)
-for index in (2, 4):
+for index in TAIL_STRIPS:
     pair.via(index, TAIL_PAIR)
-pair.via(3, D2_PAIR)
-hwire(METAL2, D1_X - 0.2, pair.strip(5) + 0.2, D1_PAIR)
-hwire(METAL2, pair.strip(2) - 0.2, pair.strip(4) + 0.2, TAIL_PAIR)
+for index in D2_STRIPS:
+    pair.via(index, D2_PAIR)
+hwire(METAL2, pair.strip(D1_STRIPS[0]) - 0.2, pair.strip(D1_STRIPS[-1]) + 0.2, D1_PAIR)
+hwire(METAL2, pair.strip(TAIL_STRIPS[0]) - 0.2, pair.strip(TAIL_STRIPS[-1]) + 0.2, TAIL_PAIR)
 
 # Run tail down from the bank to the pair
 vwire(METAL3, TAIL_X, TAIL_PAIR - 0.2, TAIL_UPPER + 0.2)
@@ -278,24 +291,26 @@ for y in (TAIL_UPPER, TAIL_LOWER, TAIL_PAIR):
 stack(TAIL_X, (pair_tap[1] + pair_tap[3]) / 2, 1, 3)
 
 # Cascodes of the mirror load, mirrored about x = 0
-# xm3c runs a1 d1 a1 d1 a1 on the left, xm4c a2 d2 a2 d2 a2 on the right.
-CASCODE_LENGTH, CASCODE_WIDTH = 1.0, 1.0
+# xm3c runs a1 d1 a1 ... a1 on the left, xm4c a2 d2 a2 ... a2 on the right.
+CASCODE_LENGTH, CASCODE_WIDTH, CASCODE_FINGERS = 1.0, 1.0, 12
 cascode_y = pair.bottom - 2.6
-xm3c = Mos("nmos", CASCODE_WIDTH, CASCODE_LENGTH, 4, -0.5 - (4 * 1.38 + 0.3), cascode_y)
-xm4c = Mos("nmos", CASCODE_WIDTH, CASCODE_LENGTH, 4, 0.5, cascode_y)
+cascode_span = CASCODE_FINGERS * (CASCODE_LENGTH + 0.38) + 0.3
+xm3c = Mos("nmos", CASCODE_WIDTH, CASCODE_LENGTH, CASCODE_FINGERS, -0.5 - cascode_span, cascode_y)
+xm4c = Mos("nmos", CASCODE_WIDTH, CASCODE_LENGTH, CASCODE_FINGERS, 0.5, cascode_y)
+
 # Join both cascodes' gates in one bar
-vb_y = xm3c.bar(range(4), xm3c.top + 0.18, xm3c.top + 0.6)
-xm4c.bar(range(4), xm4c.top + 0.18, xm4c.top + 0.6)
-box(POLY, xm3c.gate(3)[1], xm3c.top + 0.18, xm4c.gate(0)[0], xm3c.top + 0.6)
-box(METAL1, xm3c.gate_centre(3), vb_y - 0.13, xm4c.gate_centre(0), vb_y + 0.13)
+vb_y = xm3c.bar(range(CASCODE_FINGERS), xm3c.top + 0.18, xm3c.top + 0.6)
+xm4c.bar(range(CASCODE_FINGERS), xm4c.top + 0.18, xm4c.top + 0.6)
+box(POLY, xm3c.gate(CASCODE_FINGERS - 1)[1], xm3c.top + 0.18, xm4c.gate(0)[0], xm3c.top + 0.6)
+box(METAL1, xm3c.gate_centre(CASCODE_FINGERS - 1), vb_y - 0.13, xm4c.gate_centre(0), vb_y + 0.13)
 
 # Carry the cascode drains up to the pair on third metal
 CASCODE_TRACK = cascode_y + 0.75
+drains = range(1, CASCODE_FINGERS, 2)
 for row in (xm3c, xm4c):
-    for index in (1, 3):
+    for index in drains:
         row.via(index, CASCODE_TRACK)
-hwire(METAL2, xm3c.strip(1) - 0.2, xm3c.strip(3) + 0.2, CASCODE_TRACK)
-hwire(METAL2, xm4c.strip(1) - 0.2, xm4c.strip(3) + 0.2, CASCODE_TRACK)
+    hwire(METAL2, row.strip(drains[0]) - 0.2, row.strip(drains[-1]) + 0.2, CASCODE_TRACK)
 stack(D1_X, D1_PAIR, 2, 3)
 stack(D1_X, CASCODE_TRACK, 2, 3)
 stack(D2_X, D2_PAIR, 2, 3)
@@ -305,14 +320,14 @@ vwire(METAL3, D2_X, CASCODE_TRACK - 0.2, D2_PAIR + 0.2)
 # Join the cascode sources on first metal
 A_BUS = cascode_y - 0.6
 for row in (xm3c, xm4c):
-    for index in (0, 2, 4):
+    for index in range(0, CASCODE_FINGERS + 1, 2):
         row.extend(index, A_BUS)
-    box(METAL1, row.strip(0) - 0.08, A_BUS - 0.15, row.strip(4) + 0.08, A_BUS + 0.15)
+    box(METAL1, row.strip(0) - 0.08, A_BUS - 0.15, row.strip(CASCODE_FINGERS) + 0.08, A_BUS + 0.15)
 
 # Mirror pair xm3 and xm4 on one shared vss strip
-MIRROR_LENGTH, MIRROR_WIDTH = 2.0, 1.8
+MIRROR_LENGTH, MIRROR_WIDTH = 3.0, 4.55
 mirror_y = A_BUS - 0.15 - 0.45 - MIRROR_WIDTH
-mirror = Mos("nmos", MIRROR_WIDTH, MIRROR_LENGTH, 2, -(2 * 2.38 + 0.3) / 2, mirror_y)
+mirror = Mos("nmos", MIRROR_WIDTH, MIRROR_LENGTH, 2, -(2 * (MIRROR_LENGTH + 0.38) + 0.3) / 2, mirror_y)
 mirror.extend(0, A_BUS)
 mirror.extend(2, A_BUS)
 
@@ -336,29 +351,33 @@ label("vss", METAL1, 0.0, VSS_RAIL)
 
 # Run vb from the bias pair down to the cascode gates and across on second metal
 VB_TRACK = mirror.bottom - 0.38 + 1.0 + 0.39
-lower.via(9, VB_LOWER)
-hwire(METAL2, lower.strip(9) - 0.15, VB_X + 0.2, VB_LOWER)
+lower.via(LAST, VB_LOWER)
+hwire(METAL2, VB_X - 0.2, lower.strip(LAST) + 0.15, VB_LOWER)
 stack(VB_X, VB_LOWER, 2, 3)
 stack(VB_X, vb_y, 1, 3)
 stack(VB_X, VB_TRACK, 2, 3)
 vwire(METAL3, VB_X, VB_TRACK - 0.2, VB_LOWER + 0.2)
 
 # Second stage left of the middle
-# xm6c is four rows of six fingers that run e out e out e out e; xm6 runs vss e vss.
-SECOND_LENGTH, SECOND_WIDTH = 1.0, 2.8
+# xm6c is four rows of eight fingers that run e out e ... out e; xm6 runs vss e vss.
+SECOND_LENGTH, SECOND_WIDTH, ROW_FINGERS = 1.0, 3.73, 8
 OUT_TRACK, E_TRACK = 0.78, 0.22
-E_X, VB_LEFT_X, D2_LEFT_X = -12.4, -11.6, -7.0
-cascode_rows = [Mos("nmos", 1.0, 1.0, 6, -21.6, mirror.bottom - 0.38 + 2.4 * row) for row in range(4)]
+ROW_X = ring[0] + 0.68
+E_X = ROW_X + ROW_FINGERS * 1.38 + 0.3 + 0.66
+VB_LEFT_X = E_X + 0.8
+SECOND_X = VB_LEFT_X + 1.0
+D2_LEFT_X = SECOND_X + 2 * (SECOND_LENGTH + 0.38) + 0.3 + 0.62
+cascode_rows = [Mos("nmos", 1.0, 1.0, ROW_FINGERS, ROW_X, mirror.bottom - 0.38 + 2.4 * row) for row in range(4)]
 for row in cascode_rows:
-    gate_y = row.bar(range(6), row.top + 0.18, row.top + 0.6)
-    box(METAL1, row.gate_centre(5), gate_y - 0.13, VB_LEFT_X + 0.2, gate_y + 0.13)
-    stack(VB_LEFT_X, gate_y, 1, 3)
-    for index in (0, 2, 4, 6):
+    row_gate_y = row.bar(range(ROW_FINGERS), row.top + 0.18, row.top + 0.6)
+    box(METAL1, row.gate_centre(ROW_FINGERS - 1), row_gate_y - 0.13, VB_LEFT_X + 0.2, row_gate_y + 0.13)
+    stack(VB_LEFT_X, row_gate_y, 1, 3)
+    for index in range(0, ROW_FINGERS + 1, 2):
         row.via(index, row.bottom + E_TRACK)
-    for index in (1, 3, 5):
+    for index in range(1, ROW_FINGERS, 2):
         row.via(index, row.bottom + OUT_TRACK)
     hwire(METAL2, row.strip(0) - 0.15, E_X + 0.2, row.bottom + E_TRACK)
-    hwire(METAL2, OUT_X - 0.2, row.strip(5) + 0.15, row.bottom + OUT_TRACK)
+    hwire(METAL2, OUT_X - 0.2, row.strip(ROW_FINGERS - 1) + 0.15, row.bottom + OUT_TRACK)
     stack(E_X, row.bottom + E_TRACK, 2, 3)
     stack(OUT_X, row.bottom + OUT_TRACK, 2, 3)
 vwire(METAL3, VB_LEFT_X, VB_TRACK - 0.2, cascode_rows[-1].top + 0.59)
@@ -368,7 +387,7 @@ stack(OUT_X, OUT_UPPER, 2, 3)
 stack(OUT_X, OUT_LOWER, 2, 3)
 vwire(METAL3, OUT_X, cascode_rows[0].bottom + OUT_TRACK - 0.2, OUT_UPPER + 0.2)
 
-xm6 = Mos("nmos", SECOND_WIDTH, SECOND_LENGTH, 2, -10.6, mirror.bottom - 0.38)
+xm6 = Mos("nmos", SECOND_WIDTH, SECOND_LENGTH, 2, SECOND_X, mirror.bottom - 0.38)
 for index in (0, 2):
     xm6.extend(index, VSS_RAIL)
 E_STUB = xm6.bottom + E_TRACK
@@ -384,19 +403,20 @@ stack(D2_LEFT_X, d2_gate_y, 1, 3)
 
 # Zero resistor from d2 to cz
 RZ_Y = ring[1] - 1.65
-cz_head, d2_head = rppd(12.8, D2_LEFT_X - 0.28, RZ_Y)
+cz_head, d2_head = rppd(12.02, D2_LEFT_X - 0.28, RZ_Y)
 stack(*d2_head, 1, 3)
 stack(D2_LEFT_X, D2_PAIR, 2, 3)
-hwire(METAL2, D2_LEFT_X - 0.2, D2_X + 0.2, D2_PAIR)
+hwire(METAL2, D2_LEFT_X - 0.2, pair.strip(D2_STRIPS[-1]) + 0.2, D2_PAIR)
 vwire(METAL3, D2_LEFT_X, d2_gate_y - 0.2, RZ_Y + 0.2)
 
-# Cascode bias resistor, six rppd legs in series from vb down to nb
-LEG_LENGTH, LEG_PITCH, LEG_RIGHT = 38.465, 1.5, 16.0
-legs = [rppd(LEG_LENGTH, LEG_RIGHT, VSS_RAIL - 1.2 - LEG_PITCH * leg) for leg in range(6)]
-for leg in range(5):
-    side = leg % 2
-    (x, upper_y), (_, lower_y) = legs[leg][side], legs[leg + 1][side]
-    box(METAL1, x - 0.15, lower_y - 0.23, x + 0.15, upper_y + 0.23)
+# Cascode bias resistor, six rppd legs in series from vb down to nb, then the filter, ten legs from iop to ib
+LEG_LENGTH, FILTER_LEG, LEG_PITCH, LEG_RIGHT = 38.465, 38.46, 1.5, 16.0
+legs = [rppd(LEG_LENGTH if leg < 6 else FILTER_LEG, LEG_RIGHT, VSS_RAIL - 1.2 - LEG_PITCH * leg) for leg in range(16)]
+for first, last in ((0, 5), (6, 15)):
+    for leg in range(first, last):
+        side = (leg - first) % 2
+        (x, upper_y), (_, lower_y) = legs[leg][side], legs[leg + 1][side]
+        box(METAL1, x - 0.15, lower_y - 0.23, x + 0.15, upper_y + 0.23)
 vb_head, nb_head = legs[0][1], legs[5][1]
 hwire(METAL2, VB_X - 0.2, vb_head[0] + 0.2, VB_TRACK)
 stack(vb_head[0], VB_TRACK, 2, 3)
@@ -411,10 +431,25 @@ xmbias.extend(1, nb_head[1])
 for index in (0, 2):
     xmbias.extend(index, VSS_RAIL)
 
+# Run the filter's ends up the right side to the bank gates
+# ib lands on the long gate line, and iop reaches the short one over it on fourth metal.
+IOP_X, IB_X = 21.5, 22.5
+ib_head, iop_head = legs[6][1], legs[15][1]
+for head, x in ((ib_head, IB_X), (iop_head, IOP_X)):
+    stack(*head, 1, 2)
+    hwire(METAL2, head[0] - 0.2, x + 0.2, head[1])
+    stack(x, head[1], 2, 3)
+vwire(METAL3, IB_X, ib_head[1] - 0.2, gate_y + 0.2)
+stack(IB_X, gate_y, 1, 3)
+vwire(METAL3, IOP_X, iop_head[1] - 0.2, gate_y + 0.2)
+stack(IOP_X, gate_y, 3, 4)
+hwire(METAL4, IOP_X - 0.2, lower.gate_centre(LAST) + 0.2, gate_y, width=0.4)
+stack(lower.gate_centre(LAST), gate_y, 1, 4)
+
 # Miller capacitor left of the block, bottom plate on out, top plate on cz
-CAP_SIDE = 40.8
-cap_cell = kit_cell("cmim_w40p8_l40p8", "cmim", {"w": um(CAP_SIDE), "l": um(CAP_SIDE)})
-block_bottom, block_top = nb_head[1] - 0.7, ring[3] + 0.3
+CAP_SIDE = 72.11
+cap_cell = kit_cell("cmim_w72p11_l72p11", "cmim", {"w": um(CAP_SIDE), "l": um(CAP_SIDE)})
+block_bottom, block_top = legs[-1][1][1] - 0.7, ring[3] + 0.3
 cap_x, cap_y = OUT_X - 1.1 - 0.6 - CAP_SIDE, (block_bottom + block_top - CAP_SIDE) / 2
 top.add(gdstk.Reference(cap_cell, (snap(cap_x), snap(cap_y))))
 out_tab = (OUT_UPPER + OUT_LOWER) / 2

@@ -10,34 +10,38 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # currents
 REFERENCE = 2e-6
-TAIL = 8e-6
-SECOND = 24e-6
+TAIL = 24e-6
+SECOND = 32e-6
 CASCODE_BIAS = 2e-6
 UNIT = 1e-6
 
 # targets
-UNITY_GAIN_HZ = 3.5e6
-MILLER = 2.5e-12
+MILLER = 7.8e-12
 CASCODE_DROP = 0.24
+FILTER = 200e3
+FILTER_LEGS = 10
 MAX_FINGER_UM = 5.0
+GRID_UM = 0.005
+
+# Flicker noise of the pair falls with its gate area, and its gate current into n grows with it, so
+# the area is three times that of the 2.97 by 1 um pair before it and C_az grew with it. Its gm/ID
+# follows from that area and the tail current.
+PAIR_LENGTH_UM = 0.5
+PAIR_AREA_UM2 = 3 * 2 * 2.97 * 1.0
 
 # kit passives
 RPPD_SHEET = 260.0
 RPPD_WIDTH_UM = 0.5
 CMIM_PER_UM2 = 1.5e-15
 
-# C_c is what the filter leaves of the 40 pF MIM budget and the tail gives 3.2 V/us into it,
-# so the unity-gain frequency fixes the pair's gm/ID.
-PAIR_GM_ID = round(2 * math.pi * UNITY_GAIN_HZ * MILLER / (TAIL / 2), 1)
-
-# name, kind, L um, gm/ID, drain current, |Vds| of the table, mirror group
+# name, kind, L um, gm/ID (None where the width is given), drain current, |Vds| of the table, mirror group
 DEVICES = [
     ("mref", "pmos", 2.0, 18, REFERENCE, 0.3, "pmos_mirror"),
     ("mtail", "pmos", 2.0, 18, TAIL, 0.3, "pmos_mirror"),
-    ("m1", "pmos", 1.0, PAIR_GM_ID, TAIL / 2, 0.3, None),
-    ("m2", "pmos", 1.0, PAIR_GM_ID, TAIL / 2, 0.3, None),
-    ("m3", "nmos", 2.0, 10, TAIL / 2, 0.15, None),
-    ("m4", "nmos", 2.0, 10, TAIL / 2, 0.15, None),
+    ("m1", "pmos", PAIR_LENGTH_UM, None, TAIL / 2, 0.3, None),
+    ("m2", "pmos", PAIR_LENGTH_UM, None, TAIL / 2, 0.3, None),
+    ("m3", "nmos", 3.0, 7, TAIL / 2, 0.15, None),
+    ("m4", "nmos", 3.0, 7, TAIL / 2, 0.15, None),
     ("m3c", "nmos", 1.0, 18, TAIL / 2, 0.3, "cascode"),
     ("m4c", "nmos", 1.0, 18, TAIL / 2, 0.3, "cascode"),
     ("m6", "nmos", 1.0, 10, SECOND, 0.15, None),
@@ -48,11 +52,30 @@ DEVICES = [
 ]
 
 
+def point_at_width(tables, kind, length, width, current, vds):
+    """Bias point of a device of this width, interpolated in current density on the strong-inversion side."""
+    points = tables[(kind, float(length), float(vds))]
+    peak = max(range(len(points)), key=lambda index: points[index].gm_id)
+    density = current / width
+    branch = points[peak:]
+    for low, high in zip(branch, branch[1:]):
+        if low.id_per_um <= density <= high.id_per_um:
+            share = (density - low.id_per_um) / (high.id_per_um - low.id_per_um)
+            return type(low)(kind, float(length), float(vds), *(getattr(low, name) + share * (getattr(high, name) - getattr(low, name))
+                                                              for name in ("vgs", "id_per_um", "gm_id", "gain", "ft_hz")))
+    raise ValueError(f"{kind} L = {length} um: {density * 1e6:.3f} uA/um lies outside the table")
+
+
 def size_transistors(tables):
     """Rows of name, kind, W um, L um, gm/ID, drain current, fingers, finger width um, bias point."""
     rows = []
     for name, kind, length, gm_id, current, vds, group in DEVICES:
-        width, point = width_for(tables, kind, length, gm_id, current, vds)
+        if gm_id is None:
+            width = PAIR_AREA_UM2 / length
+            point = point_at_width(tables, kind, length, width, current, vds)
+            gm_id = point.gm_id
+        else:
+            width, point = width_for(tables, kind, length, gm_id, current, vds)
 
         # split mirror members into 1 uA units
         if group:
@@ -67,18 +90,24 @@ def size_transistors(tables):
 
 
 def size_passives(rows):
-    """Rows of name, kind, W um, L um and value of the Miller capacitor and the two resistors."""
+    """Rows of name, kind, W um, L um and value of the Miller capacitor and the three resistors."""
     second = next(row for row in rows if row[0] == "m6")
     gm_second = second[4] * second[5]
     side = math.sqrt(MILLER / CMIM_PER_UM2)
 
-    # Put the zero past p2 with R_z near 1.6 / gm6, because C_L comes close to C_c in HOLD.
-    nulling = 1.6 / gm_second
+    # Put the zero near the unity-gain frequency with R_z = 2 / gm6, which adds phase in TRACK and in
+    # the auto-zero loop, where C_az loads the output through S_az.
+    nulling = 2 / gm_second
     drop = CASCODE_DROP / CASCODE_BIAS
+
+    # Draw the filter as equal legs on the layout grid.
+    leg = round(FILTER / RPPD_SHEET * RPPD_WIDTH_UM / FILTER_LEGS / GRID_UM) * GRID_UM
+    filter_length = FILTER_LEGS * leg
     return [
         ("cc", "cap_cmim", side, side, MILLER),
         ("rz", "rppd", RPPD_WIDTH_UM, nulling / RPPD_SHEET * RPPD_WIDTH_UM, nulling),
         ("rbias", "rppd", RPPD_WIDTH_UM, drop / RPPD_SHEET * RPPD_WIDTH_UM, drop),
+        ("rf", "rppd", RPPD_WIDTH_UM, filter_length, filter_length / RPPD_WIDTH_UM * RPPD_SHEET),
     ]
 
 
@@ -93,6 +122,7 @@ def main(tables):
     for name, kind, width, length, value in size_passives(rows):
         shown = f"{value * 1e12:.2f} pF" if kind == "cap_cmim" else f"{value / 1e3:.1f} kOhm"
         print(f"{name:6s} W {width:7.2f} um  L {length:6.2f} um  ({kind}, {shown})")
+
     return rows
 
 
