@@ -4,8 +4,8 @@
 * offset storage
 * Leakage into n while tracking moves the stored offset at I / C_az, mostly the gate current of the
 * op-amp's input pair. C_az grew with the pair's gate area, three times each, so that the drift stays
-* near 2 mV/ms at the fast corner. It lies outside the filter's 40 pF budget.
-xcaz n x cap_cmim w=126.5u l=126.5u ; C_az = 24 pF, 2.1 mV/ms at the fast corner, 21.6 pF there
+* under 2 mV/ms at the fast corner. It lies outside the filter's 40 pF budget.
+xcaz n x cap_cmim w=126.5u l=126.5u ; C_az = 24 pF, 1.7 mV/ms at the fast corner with the schematic pair, 21.6 pF there
 
 * S_az, op-amp into unity feedback
 * Shortest channel of the range, so that the charge it leaves on n at wake is small. Its width is

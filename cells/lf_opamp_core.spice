@@ -9,7 +9,7 @@ xmbp vb iop vdd vdd sg13_lv_pmos w=6.43u l=2u m=2 as=2.186p ad=2.186p ps=13.54u 
 
 * filtered gate line of the tail and the load
 * The tail and xm7 copy iop 12 and 16 times, so the noise of xmref and lf_bias would reach the pair
-* and the output at that gain. The rppd and the gates of the two mirrors form a pole near 200 kHz.
+* and the output at that gain. The rppd and the gates of the two mirrors form a pole near 170 kHz.
 xrf iop ib vss rppd w=0.5u l=384.6u ; 200 kOhm, no DC current through it
 xmtail tail ib vdd vdd sg13_lv_pmos w=6.43u l=2u m=24 as=2.186p ad=2.186p ps=13.54u pd=13.54u ; 24 uA sets the pair's gm for the noise at 1 MHz
 
@@ -34,7 +34,7 @@ xm7 out ib vdd vdd sg13_lv_pmos w=6.43u l=2u m=32 as=2.186p ad=2.186p ps=13.54u 
 
 * Miller compensation
 xrz d2 cz vss rppd w=0.5u l=12.02u ; 6.25 kOhm, 2 / gm6, zero near the unity-gain frequency
-xcc cz out cap_cmim w=72.11u l=72.11u ; 7.8 pF, the largest at which the tail slews 2 V/us, outside the filter's MIM budget
+xcc cz out cap_cmim w=72.11u l=72.11u ; 7.8 pF, the largest at which the output rises 2 V/us at the fast corner, outside the filter's MIM budget
 
 * cascode gate bias
 * vb sits 0.24 V of rppd above a diode at the cascodes' density, which sets Vds of xm3, xm4 and xm6.

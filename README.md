@@ -1,6 +1,6 @@
 # Auto-zeroed loop filter for IHP SG13G2
 
-This IP is the charge pump and active loop filter of a duty-cycled clock multiplier on IHP SG13G2. The multiplier locks to a 160 kHz reference and then sleeps while the filter holds its control voltage (vctrl) on a 30 pF integrating capacitor. During hold the op-amp is placed in unity feedback and stores its offset on an 8 pF input capacitor, so that the summing node returns to the reference within a fraction of a millivolt when the loop closes again. The figure that matters is the wake step: vctrl one reference cycle after the loop closes, minus its value when hold began. Every device is sg13_lv at 1.08 to 1.32 V and -40 to 85 C, and a small SystemVerilog sequencer places the phases against the reference clock.
+This IP is the charge pump and active loop filter of a duty-cycled clock multiplier on IHP SG13G2. The multiplier locks to a 160 kHz reference and then sleeps while the filter holds its control voltage (vctrl) on a 30 pF integrating capacitor. During hold the op-amp is placed in unity feedback and stores its offset on a 24 pF input capacitor, so that the summing node returns to the reference within a fraction of a millivolt when the loop closes again. The figure that matters is the wake step: vctrl one reference cycle after the loop closes, minus its value when hold began. Every device is sg13_lv at 1.08 to 1.32 V and -40 to 85 C, and a small SystemVerilog sequencer places the phases against the reference clock.
 
 ```
  ibias -> [lf_bias] ==bias==> [lf_pump] <- up, dn, isel, pump_en
@@ -124,9 +124,9 @@ Only the op-amp core is drawn. layout/lf_opamp_core.py takes the kit's PCells fr
 
 ![Layout of lf_opamp_core](doc/lf_opamp_core_layout.png)
 
-The block measures 89.2 by 42.0 um (3,746 um2), and the 2.5 pF Miller capacitor takes its left half. On the right, the PMOS mirror bank (xmref, xmtail, xm7 and xmbp, 36 fingers of 6.43/2 um) sits in two rows that face one shared iop gate bar, each row mirrored about the centre line, inside a ring of ties that holds the bank's n-well at vdd. Below the bank the input pair has its own n-well, tied to tail. Its fingers run dummy, A, B, B, A, dummy in one row (A is xm1, B is xm2), so that the two devices share one centroid, and the dummies have gate, source and drain on d1. The cascodes xm3c and xm4c and the mirror pair xm3 and xm4 are mirrored about the same line, with xm3 and xm4 on one shared vss strip. The second stage (xm6, and xm6c in four rows) and the nulling resistor lie left of the middle, next to the capacitor. The six rppd legs of the 120 kOhm cascode bias resistor run below a substrate rail.
+The block measures 149.1 by 73.3 um (10,928 um2), and the 7.8 pF Miller capacitor takes its left half. On the right, the PMOS mirror bank (xmref, xmtail, xm7 and xmbp, 60 fingers of 6.43/2 um) sits in two rows that face one shared gate bar, inside a ring of ties that holds the bank's n-well at vdd. The tail and xm7 are mirrored about the centre line of each row and take their gates from ib, the far end of the 200 kOhm filter from iop. The diode xmref and xmbp hold the last strip of each row, where a cut in the gate bar keeps their gates on iop. Below the bank the input pair has its own n-well, tied to tail. Its 18 fingers run dummy, four groups of A, B, B, A, and dummy in one row (A is xm1, B is xm2), so that the two devices share one centroid, and the dummies have gate, source and drain on d1. The cascodes xm3c and xm4c and the mirror pair xm3 and xm4 are mirrored about the same line, with xm3 and xm4 on one shared vss strip. The second stage (xm6, and xm6c in four rows of eight fingers) and the nulling resistor lie left of the middle, next to the capacitor. Below a substrate rail run the six rppd legs of the 120 kOhm cascode bias resistor and the ten legs of the filter, whose ends rise on third metal at the right of the block.
 
-`signoff run signoff/opamp_core.toml` judges the drawn core: the kit's KLayout DRC deck finds no violation (antenna and density rules are not run), LVS matches all 16 devices and the six ports, and the extracted core alone meets the core_gain row. In the CI run of commit 6828eda, extraction adds 190 fF of wiring capacitance, most of it on the supplies and on the iop bias line (75 fF). The high-impedance nodes carry 5.2 fF (d2) and 6.6 fF (d1), and out carries 49 fF including the bottom plate of C_c. Every bench of `signoff/azlf.toml` simulates the extracted netlist of the core in place of its schematic. The core had no estimated wire loads of its own, and the loads between blocks in cells/lf_core.spice stay.
+`signoff run signoff/opamp_core.toml` judges the drawn core: the kit's KLayout DRC deck finds no violation (antenna and density rules are not run), LVS matches all 17 devices and the six ports, and the extracted core alone meets the core_gain row. In a run of that configuration on the redrawn core (2026-12-21), extraction adds 379 fF of wiring capacitance, most of it on ib along the filter legs (122 fF) and on out (92 fF, including the bottom plate of C_c). The high-impedance nodes carry 11.3 fF (d2) and 14.4 fF (d1), and core_gain reads 78.4 to 84.9 dB. Every bench of `signoff/azlf.toml` simulates the extracted netlist of the core in place of its schematic. The core had no estimated wire loads of its own, and the loads between blocks in cells/lf_core.spice stay.
 
 ## Ports
 
@@ -185,7 +185,7 @@ The IP draws the same supply current in HOLD as in TRACK, because every leg of t
 
 ## Design choices
 
-Every resistor is rppd and every capacitor is cap_cmim. The filter network of C_I (30 pF), C_p (2 pF) and the 3.5 pF from x to vss takes 35.5 pF of the 40 pF that the specification allows it. C_az (8 pF), the 2.5 pF Miller capacitor of the op-amp and the pump's decoupling of its cascode lines (3.75 pF) lie outside that bound. C_az is as large as the auto-zero loop's phase margin allows, because leakage into n moves the stored offset at I / C_az while the loop tracks.
+Every resistor is rppd and every capacitor is cap_cmim. The filter network of C_I (30 pF), C_p (2 pF) and the 3.5 pF from x to vss takes 35.5 pF of the 40 pF that the specification allows it. C_az (24 pF), the 7.8 pF Miller capacitor of the op-amp and the pump's decoupling of its cascode lines (3.75 pF) lie outside that bound. Leakage into n moves the stored offset at I / C_az while the loop tracks, and most of it is the gate current of the op-amp's input pair, so C_az grew with the pair's gate area when the pair was made larger for low noise.
 
 S_t, S_r and S_b are transmission gates of L = 0.5 um. The channel charge that S_t leaves on t when it opens at hold entry stays on C_p through HOLD and returns at wake, so its channel is as short as the slow corner allows for 20 kOhm over 0.4 to 0.8 V. A minimum-length gate would not conduct in the middle of that range at the slow corner. S_b and its 150 kOhm resistor let t and C_I share what remains before the read, and the resistor keeps a zero in the loop while S_b is closed. The rsel switch keeps L = 1 um, and it opens with S_r at hold entry and closes with S_r in WAKE, because with both ends on the held island its gate would leak into the island. S_az and S_x are NMOS at 0.40 V, and neither has a dummy, because a dummy held on through TRACK leaks gate current into C_az or x. S_x is the narrowest device that keeps 10 kOhm at the slow corner (0.5 by 0.3 um), and the charge it leaves on x at wake ends on C_I and C_p, about 0.03 mV.
 

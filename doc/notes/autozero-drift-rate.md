@@ -29,3 +29,13 @@ C_az is now 8 pF (73 um square), and S_az is 1.2 um wide instead of 0.6 um, beca
 | typ_1p20V_25C | 8.0 pF | 4.4 pA | 0.55 mV/ms | 549 us |
 | slow_1p08V_m40C | 8.8 pF | 1.7 pA | 0.20 mV/ms | 1,517 us |
 | fast_1p32V_85C | 7.2 pF | 11.4 pA | 1.58 mV/ms | 190 us |
+
+## The larger input pair
+
+For low noise the op-amp's pair went to three times its gate area (8 x 4.46 by 0.5 um a side at 12 uA), and C_az to 24 pF (126.5 um square) with it, see Op-amp: gate current of the larger pair. S_az kept its width, and the auto-zero loop keeps 76 degrees at the fast corner. With the extracted core at 0.8 V held (signoff sim of the drift testbench):
+
+| Corner | C_az | Leakage into n | Drift | TRACK for 0.3 mV |
+|---|---|---|---|---|
+| typ_1p20V_25C | 24.0 pF | 8.6 pA | 0.36 mV/ms | 833 us |
+| slow_1p08V_m40C | 26.4 pF | 2.9 pA | 0.11 mV/ms | 2,734 us |
+| fast_1p32V_85C | 21.6 pF | 26.8 pA | 1.24 mV/ms | 242 us |
