@@ -8,7 +8,7 @@ With C_az at 24 pF, the same decimal slip as before (12.65 um square instead of 
 
 ## Cause
 
-A small C_az shows first as the residual offset, x - vref in TRACK after auto-zero: 5.2 mV at 0.24 pF and 532 mV at 2.4 fF, against 0.04 mV without the slip. The wake step takes that residual only through the difference of the two auto-zeros' shares, so it needs about 10 mV of residual to pass 2 mV. The old slip put C_az at 0.08 pF, a third of the new one. At 2.4 fF the loop barely reaches n through C_az, and the two auto-zeros err alike.
+A small C_az shows first as the residual offset, x - vref in TRACK after auto-zero, which read 5.2 mV at 0.24 pF and 532 mV at 2.4 fF against 0.04 mV without the slip. The wake step takes that residual only through the difference of the two auto-zeros' shares, so it needs about 7 mV of residual to pass 2 mV. The old slip left 0.08 pF, a third of what the same slip leaves now. At 2.4 fF the loop barely reaches n through C_az, and the two auto-zeros err alike.
 
 ## Fix
 

@@ -1,6 +1,6 @@
 # Op-amp: slew rate into a larger C_c
 
-The plan asks for 2 V/us or more from the op-amp, checked as in Op-amp: slew rate with a 0.4 V step in unity feedback into 3 pF. That step is a scratch testbench, not part of the sign-off.
+The op-amp's budget is 2 V/us or more, checked as in Op-amp: slew rate with a 0.4 V step in unity feedback into 3 pF. That step is a testbench outside the sign-off, run on the schematic core.
 
 ## What failed
 
