@@ -23,13 +23,14 @@ xrz3 r2 r3 vss rppd w=0.5u l=1250u
 xrz4 r3 tp vss rppd w=0.5u l=1250u
 
 * rsel switches
-* Long channels because both ends sit at vctrl, 0.4 to 0.8 V; 20 kOhm is about 3% of a quarter. Each
-* is open whenever S_r is, because in HOLD both its ends lie on the held island, and a gate held on
-* there leaks into it (1.24 mV in 50 us at 85 C on the fast corner, 0.4 V held).
-xrs0n r2 rsel_zero tp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrs0p r2 rsel_zero_b tp vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrs1n r1 rsel_one tp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrs1p r1 rsel_one_b tp vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each is open whenever S_r is, because in HOLD both its ends lie on the held island, and a gate held
+* on there leaks into it (1.24 mV in 50 us at 85 C on the fast corner, 0.4 V held). The switch of code
+* 0 opens at every hold entry, so both are small: with L = 1 um and 1 and 2 um widths, its charge
+* moved the wake step at 0.8 V by 0.22 mV at typical.
+xrs0n r2 rsel_zero tp vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; W/L of 1 and 2 as before, about 20 kOhm, 3% of a quarter
+xrs0p r2 rsel_zero_b tp vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrs1n r1 rsel_one tp vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs1p r1 rsel_one_b tp vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Decode rsel and gate it with sr
 xrsel1_inv_n rsel1_b rsel1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic pull-down
