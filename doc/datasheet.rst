@@ -248,43 +248,43 @@ figure below shows the open loop of each pairing with the nominal filter.
      - Phase margin (wcs, typ, bcs)
      - Gain margin (wcs, typ, bcs)
    * - 0, 0 (4 uA, 1.3 MOhm)
-     - 16.2 kHz
-     - 55.5, 55.6, 54.2 deg
-     - 11.5, 11.5, 11.7 dB
+     - 16.3 kHz
+     - 55.4, 55.6, 54.4 deg
+     - 11.5, 11.4, 11.6 dB
    * - 1, 1 (16 uA, 0.65 MOhm)
-     - 37.9 kHz
-     - 37.0, 38.1, 38.3 deg
-     - 3.2, 3.6, 4.0 dB
-   * - 0, 1 (4 uA, 0.65 MOhm)
-     - 10.5 kHz
-     - 47.3, 43.3, 38.8 deg
-     - 15.2, 15.6, 16.1 dB
+     - 38.2 kHz
+     - 36.7, 37.9, 38.2 deg
+     - 3.1, 3.5, 4.0 dB
    * - 2, 2 (1 uA, 2.6 MOhm)
      - 7.8 kHz
-     - 60.1, 60.2, 58.5 deg
-     - 21.8, 21.3, 21.1 dB
+     - 60.1, 60.2, 58.8 deg
+     - 21.8, 21.3, 20.9 dB
+   * - 0, 1 (4 uA, 0.65 MOhm)
+     - 10.5 kHz
+     - 47.6, 43.5, 39.0 deg
+     - 15.2, 15.5, 16.0 dB
    * - 0, 2 (4 uA, 2.6 MOhm)
      - 26.3 kHz
-     - 37.6, 41.2, 44.5 deg
-     - 9.8, 9.2, 9.0 dB
+     - 37.6, 41.2, 44.8 deg
+     - 9.8, 9.2, 8.9 dB
    * - 2, 0 (1 uA, 1.3 MOhm)
-     - 5.0 kHz
-     - 49.5, 45.2, 40.2 deg
-     - 23.5, 23.5, 23.8 dB
+     - 5.1 kHz
+     - 49.6, 45.3, 40.4 deg
+     - 23.5, 23.5, 23.6 dB
    * - 2, 1 (1 uA, 0.65 MOhm)
      - 4.3 kHz
-     - 28.5, 25.2, 22.0 deg
-     - 27.3, 27.6, 28.1 dB
+     - 28.7, 25.4, 22.2 deg
+     - 27.2, 27.6, 28.1 dB
    * - 1, 0 (16 uA, 1.3 MOhm)
      - none
      - unstable
-     - -0.5, -0.6, -0.3 dB
+     - -0.6, -0.6, -0.4 dB
    * - 1, 2 (16 uA, 2.6 MOhm)
      - none
      - unstable
-     - -2.3, -2.8, -3.0 dB
+     - -2.3, -2.8, -3.2 dB
 
-The pairing of 16 uA with 0.65 MOhm keeps only 3.2 dB of gain margin, so an oscillator gain more than
+The pairing of 16 uA with 0.65 MOhm keeps only 3.1 dB of gain margin, so an oscillator gain more than
 about 40% above 2 MHz/V makes it unstable. Bound the oscillator gain accordingly if you use it.
 
 The proportional step I R_z exceeds the output range for a pulse longer than 200 ns at 4 uA, 50 ns at

@@ -197,9 +197,9 @@ Use isel = rsel. The three pairings trade acquisition speed for spur and noise b
 
 | Pairing (isel = rsel) | Current, R_z | Crossover | Sampled phase margin | Gain margin | Use |
 |---|---|---|---|---|---|
-| 0 | 4 uA, 1.3 MOhm | 15.3 to 17.2 kHz, near f_ref / 10 | 54 to 56 deg | 11.5 to 11.7 dB | the default |
-| 1 | 16 uA, 0.65 MOhm | 36 to 40 kHz | 37 to 38 deg | 3.2 to 4.0 dB | short acquisition bursts; bound the oscillator gain |
-| 2 | 1 uA, 2.6 MOhm | 7.3 to 8.2 kHz, near f_ref / 20 | 58.5 to 60.2 deg | 21 to 22 dB | long tracking with low spurs |
+| 0 | 4 uA, 1.3 MOhm | 15.4 to 17.2 kHz, near f_ref / 10 | 54.4 to 55.6 deg | 11.4 to 11.6 dB | the default |
+| 1 | 16 uA, 0.65 MOhm | 35.9 to 40.5 kHz | 36.7 to 38.2 deg | 3.1 to 4.0 dB | short acquisition bursts; bound the oscillator gain |
+| 2 | 1 uA, 2.6 MOhm | 7.3 to 8.2 kHz, near f_ref / 20 | 58.8 to 60.2 deg | 20.9 to 21.8 dB | long tracking with low spurs |
 
 The margins come from the model bench of the sign-off run in the Results (model/loop_margin.py, passives at res and cap wcs, typ and bcs, N = 100, 2 MHz/V). Code 3 of either select behaves as code 2. A mixed pairing is stable except 16 uA with 1.3 or 2.6 MOhm, but its margins are lower; the datasheet lists all nine.
 

@@ -1,12 +1,12 @@
 # Wake: enable step with the 2.6 MOhm zero resistor
 
-enable_step reads vctrl 9 us into TRACK against the wake read, with the pump enabled and up and dn low. With rsel = 2 the row enable_step_rsel2 reads -0.079 to -0.163 mV at 85 C on the fast corner (limit 0.1 mV), worst at 0.8 V held, and -0.089 mV at the slow corner, 0.8 V held. The figures come from `signoff sim signoff/azlf.toml wake --at rsel=2 --at isel=2` on the schematic with the extracted op-amp core.
+enable_step reads vctrl 9 us into TRACK against the wake read, with the pump enabled and up and dn low. With rsel = 2 the row enable_step_rsel2 read -0.079 to -0.163 mV at 85 C on the fast corner (limit 0.1 mV), worst at 0.8 V held, and -0.089 mV at the slow corner, 0.8 V held, with the op-amp core before the noise work. With the low-noise core it reads -0.079 to -0.179 mV at the fast corner and -0.091 mV at the slow corner. The figures come from `signoff sim signoff/azlf.toml wake --at rsel=2 --at isel=2` on the schematic with the extracted op-amp core.
 
 ## Cause
 
 Two terms add, and both are read through R_z C_p C_I / (C_p + C_I), 4.9 us at 2.6 MOhm against 2.4 us at 1.3 MOhm.
 
-1. Leakage into x. At 85 C on the fast corner the pump puts about 22 pA into x, and the drift of n puts another 12 pA through C_az (C_az dn/dt at 1.6 mV/ms). When S_b opens at TRACK entry, the share of that current that charges C_I must flow through R_z, so t settles about 31 pA x 2.6 MOhm x 0.94 = 0.076 mV below C_I's node, and 84% of that has formed 9 us later.
+1. Leakage into x. At 85 C on the fast corner the pump puts about 22 pA into x, and the gate current of the op-amp's pair, which drifts n, flows on through C_az into x: 12 pA with the old core, about 27 to 37 pA with the low-noise core, whose pair has three times the gate area. When S_b opens at TRACK entry, the share of that current that charges C_I must flow through R_z, so t settles about 31 pA x 2.6 MOhm x 0.94 = 0.076 mV below C_I's node with the old core, and 84% of that has formed 9 us later.
 2. S_b's channel charge. When S_b opens, its channel charge lands on C_I's node, and the loop answers with a step of -Q / C_p on t that decays through R_z. A run that saved C_I's node showed +0.13 mV on it and -0.5 mV on t within 0.5 us of TRACK entry at 0.8 V held (about 1 fC), and 16% of that step remains at the read 9 us later. At 0.4 V the NMOS and PMOS charges of S_b cancel.
 
 ## Attempts
@@ -19,7 +19,7 @@ Two terms add, and both are read through R_z C_p C_I / (C_p + C_I), 4.9 us at 2.
 | S_b NMOS and PMOS 0.3/0.13 um | -0.102 mV | -0.121 mV |
 | S_b NMOS and PMOS 0.15/0.13 um | -0.102 mV | -0.123 mV |
 
-No size of S_b takes the step within 0.1 mV at both levels, because the leakage term alone is about 0.07 mV. Each trial ran the wake testbench's netlist by hand with the change in lf_filter and the same operating point. The cell keeps its S_b, and enable_step_rsel2 stands in signoff/pending with its best figure.
+The trials ran with the op-amp core before the noise work, each on the wake testbench's netlist by hand with the change in lf_filter and the same operating point. No size of S_b takes the step within 0.1 mV at both levels, because the leakage term alone is about 0.07 mV, and the low-noise core adds to it. The cell keeps its S_b, and enable_step_rsel2 stands in signoff/pending with its figure.
 
 ## What would fix it
 
