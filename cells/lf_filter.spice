@@ -65,6 +65,6 @@ xsrp tp sr_b t vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * longer waits on R_z C_p. The series resistor keeps a zero in the loop while S_b is closed, and
 * both ends sit on the held island in HOLD.
 xsbn ci byp bmid vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsbp ci byp_b bmid vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbp ci byp_b bmid vdd sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, so that its channel charge on C_I's node at TRACK entry balances the NMOS's over 0.4 to 0.8 V
 xrb bmid tp vss rppd w=0.5u l=288u ; 150 kOhm, 65 degrees of loop margin or more while S_b is closed
 .ends lf_filter

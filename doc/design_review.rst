@@ -294,8 +294,13 @@ signoff/azlf.toml`` runs it at every landing.
    * - N3
      - serious
      - A larger input pair for lower noise multiplies the drift.
-     - Not in this change; it belongs to the noise work.
-     - drift_rate (CI).
+     - The pair's gm was raised by current (12 uA a side, gm/ID 21). Its gate area grew three times, for the
+       flicker noise at 1 MHz, and C_az grew three times with it, to 24 pF (design note on the pair's gate
+       current). S_az kept its size, because the auto-zero loop keeps 76 degrees at the fast corner with the
+       larger C_az. The gate current still flows through C_az into x while tracking, and with the 2.6 MOhm
+       R_z it takes enable_step_rsel2 out of its limit (pending, design note on the enable step with the
+       2.6 MOhm zero resistor).
+     - drift_rate (CI), autozero_phase_margin (CI), input_noise (CI), enable_step at every rsel code (CI).
    * - N4
      - serious
      - A re-zero pass that drops ready would restart the divider on an arbitrary oscillator edge.
@@ -387,4 +392,6 @@ signoff/azlf.toml`` runs it at every landing.
        would read 0.17 to 0.5 ns of pump_offset.
      - The edge charge is given in fC in the design note on steered legs: -0.03 to -0.11 fC per 2 ns pair at
        4 uA, about 0.05 fC per 2 uA finger.
-     - pump_offset at the third range, with the third range.
+     - pump_offset (CI) at isel = 2, where the 1 uA leg keeps the unit leg's 0.5 um UP switches and a 0.15
+       by 0.3 um DN cascode (design note on the 1 uA leg), and at the five crossings (the pump benches of
+       crossings/azlf_crossings.toml at isel = 2 through signoff sim): -0.153 to +0.123 ns.

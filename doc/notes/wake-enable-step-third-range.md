@@ -1,6 +1,6 @@
 # Wake: enable step with the 2.6 MOhm zero resistor
 
-enable_step reads vctrl 9 us into TRACK against the wake read, with the pump enabled and up and dn low. With rsel = 2 the row enable_step_rsel2 read -0.079 to -0.163 mV at 85 C on the fast corner (limit 0.1 mV), worst at 0.8 V held, and -0.089 mV at the slow corner, 0.8 V held, with the op-amp core before the noise work. With the low-noise core it reads -0.079 to -0.179 mV at the fast corner and -0.091 mV at the slow corner. The figures come from `signoff sim signoff/azlf.toml wake --at rsel=2 --at isel=2` on the schematic with the extracted op-amp core.
+enable_step reads vctrl 9 us into TRACK against the wake read, with the pump enabled and up and dn low. With rsel = 2 the row enable_step_rsel2 read -0.079 to -0.163 mV at 85 C on the fast corner (limit 0.1 mV), worst at 0.8 V held, and -0.089 mV at the slow corner, 0.8 V held, with the op-amp core before the noise work (`signoff sim signoff/azlf.toml wake --at rsel=2 --at isel=2`, extracted op-amp core). With the low-noise core the CI run of commit 3697a0b read -0.079 to -0.179 mV at the fast corner, -0.104 mV at typical and -0.091 mV at the slow corner, all at 0.8 V.
 
 ## Cause
 
@@ -19,8 +19,16 @@ Two terms add, and both are read through R_z C_p C_I / (C_p + C_I), 4.9 us at 2.
 | S_b NMOS and PMOS 0.3/0.13 um | -0.102 mV | -0.121 mV |
 | S_b NMOS and PMOS 0.15/0.13 um | -0.102 mV | -0.123 mV |
 
-The trials ran with the op-amp core before the noise work, each on the wake testbench's netlist by hand with the change in lf_filter and the same operating point. No size of S_b takes the step within 0.1 mV at both levels, because the leakage term alone is about 0.07 mV, and the low-noise core adds to it. The cell keeps its S_b, and enable_step_rsel2 stands in signoff/pending with its figure.
+The trials ran with the op-amp core before the noise work, each on the wake testbench's netlist by hand with the change in lf_filter and the same operating point. Shrinking both devices of S_b alike moved the step at 0.4 V the wrong way, because it left the PMOS's charge the larger share.
 
-## What would fix it
+## Fix
 
-The leakage term scales with the leakage into x and with R_z. A pump with less junction on out at 85 C, or a smaller drift of n, lowers it in proportion. The charge of S_b could be steered to t' by opening S_b with a ramp much slower than 150 kOhm times the node capacitance between S_b and its resistor, with S_b on the t' side, which needs a slow driver in lf_phases and a new check of phases_gap.
+The CI run of the low-noise core read enable_step_rsel2 at +0.007, -0.042 and -0.104 mV at 0.4, 0.6 and 0.8 V at typical, where the leakage is negligible, so S_b's charge alone falls by about 0.28 mV per volt of held level, with the PMOS's share growing with the level. A fit of that line gives the PMOS of 1 by 0.5 um about 5.6 times the NMOS's charge per volt of overdrive. S_b's PMOS is now 0.15 by 0.3 um, a tenth of its gate area, so that the two charges cancel near 0.75 V and the step stays within 0.05 mV at typical. The NMOS keeps 0.5 by 0.5 um, and the PMOS alone still shares the charge of C_p within the half cycle of WAKE at 0.8 V on the slow corner.
+
+| Corner | enable_step_rsel2 at 0.4, 0.6, 0.8 V |
+|---|---|
+| typ_1p20V_25C | +0.044, not run, -0.005 mV |
+| slow_1p08V_m40C | +0.043, +0.019, +0.014 mV |
+| fast_1p32V_85C | -0.035, not run, -0.089 mV |
+
+These come from `signoff sim signoff/azlf.toml wake --at rsel=2 --at isel=2` on a copy with the narrow PMOS; the sign-off run in the README's Results gives the figures of the release. The leakage term remains, so the fast corner at 0.8 V keeps only about 0.01 mV of margin to the limit.
