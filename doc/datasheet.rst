@@ -159,7 +159,7 @@ as sleep is high.
 When you release sleep, the sequencer enters WAKE. S_az opens, then S_x, and S_t closes, so the loop
 closes through C_p alone while the output slews to the held level. On the falling clock edge half a cycle
 later S_r joins C_I again, together with S_b, which bypasses R_z with 150 kOhm, and with the rsel switch
-when rsel is high. One cycle after wake the sequencer returns to TRACK, raises ready and enables the pump
+of codes 0 and 1, which shorts two or three of the four quarters of R_z. One cycle after wake the sequencer returns to TRACK, raises ready and enables the pump
 after S_b has opened. The pump's bias lines stay live while it is disabled, and its enable gates only the
 switch decode, so enabling it moves no line. Sleep also gates the
 pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped
@@ -309,6 +309,12 @@ with out at 0.40 V, where the summing node sits. Between pulses the pump and the
 40 pA into x at 85 C on the fast corner (row x_leakage), so the leakage moves vctrl by under 0.1 mV in
 the first 9 us of TRACK (row enable_step).
 
+In the third range (isel code 2 or 3) a leg of 1 uA on each side runs alone, and the unit and isel legs
+steer into their dummies. Its sources are fingers of twice the length, so the leg keeps the density and
+the spread of the 4 uA leg, and its UP switches keep the unit leg's width, whose edge charge balances the
+DN side's. In the sign-off run below the 1 uA pump reads -0.28 to 0.37% of nominal mismatch, -2.65 to
+2.68% at 3 sigma, and -0.113 to 0.052 ns of timing offset, all at 0.35 to 0.45 V on out.
+
 Supply current
 --------------
 
@@ -325,14 +331,14 @@ and the bias reference included.
      - TRACK
      - HOLD
    * - typ_1p20V_25C
-     - 92.7 uA
-     - 92.9 uA
+     - 118.9 uA
+     - 119.2 uA
    * - slow_1p08V_m40C
-     - 91.6 uA
-     - 91.9 uA
+     - 117.2 uA
+     - 117.6 uA
    * - fast_1p32V_85C
-     - 94.0 uA
-     - 94.2 uA
+     - 120.7 uA
+     - 120.9 uA
 
 TRACK length
 ------------
@@ -352,26 +358,27 @@ op-amp core. The lengths are rounded down.
      - Drift, fastest held level
      - Longest TRACK for 0.3 mV
    * - typ_1p20V_25C
-     - 0.55 mV/ms
-     - 550 us
+     - 0.36 mV/ms
+     - 830 us
    * - slow_1p08V_m40C
-     - 0.20 mV/ms
-     - 1,500 us
+     - 0.11 mV/ms
+     - 2,700 us
    * - fast_1p32V_85C
-     - 1.57 mV/ms
-     - 190 us
+     - 1.24 mV/ms
+     - 240 us
 
 Results
 -------
 
 Every figure in this table comes from the sign-off run of one ``.ci/run`` on a clean clone of commit
-0e6c8e6, which started on 2026-12-21 at 17:55 UTC (``signoff run signoff/azlf.toml``), on the circuits
+24f01a3, which started on 2026-12-21 at 22:03 UTC (``signoff run signoff/azlf.toml``), on the circuits
 of this release, with the sequencer co-simulated on Verilator. The run covers the corners typ_1p20V_25C
 (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V,
 85 C, passives bcs). Rows with mismatch use ten fixed-seed samples and are judged at the mean plus and
 minus three sigma. The source says whether a figure rests on the extracted op-amp core or on the
 schematic alone. Rows marked stretch gate nothing. The rows from phases_gap on are the project's own, and
-the others are those of the specification.
+the others are those of the specification. The rows whose names end in rsel2 or isel2 judge the third
+range on the limits of the locked rows.
 
 .. list-table::
    :header-rows: 1
@@ -386,61 +393,61 @@ the others are those of the specification.
    * - function_typical
      - wake step at 0.6 V, whole circuit with sequencer
      - within 2 mV
-     - 0.112 mV, typical
+     - 0.058 mV, typical
      - extracted core
      - met
    * - function
      - the same at every corner
      - within 2 mV
-     - 0.229 mV, fast
+     - 0.109 mV, fast
      - extracted core
      - met
    * - wake_step
      - wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma
      - within 2 mV
-     - 0.327 mV, fast, 0.8 V
+     - 0.201 mV, fast, 0.8 V
      - extracted core
      - met
    * - wake_step_stretch
-     - the same, stretch
-     - within 1 mV
-     - 0.327 mV, fast, 0.8 V
+     - the same
+     - within 1 mV (stretch)
+     - 0.201 mV
      - extracted core
      - met
    * - offset_before_autozero
      - op-amp offset stored on C_az, 3 sigma
      - reported
-     - -8.8 to 8.6 mV, slow
+     - -4.2 to 3.6 mV, fast and slow
      - extracted core
      - reported
    * - offset_after_autozero
      - x minus vref in TRACK, 3 sigma
      - reported
-     - 0.25 mV, fast
+     - 0.063 mV, fast
      - extracted core
      - reported
    * - hold_droop
      - change of t' over 50 us of HOLD, fast corner
      - within 0.5 mV
-     - 0.10 mV at 0.4 V
+     - 0.068 mV at 0.4 V
      - extracted core
      - met
    * - opamp_gain
      - op-amp DC gain in the loop
      - at least 66 dB
-     - 79.4 dB, slow, 0.8 V
+     - 78.4 dB, fast, 0.4 V
      - extracted core
      - met
    * - opamp_phase_margin
      - loop margin in TRACK, WAKE and with S_b closed
      - at least 55 deg
-     - 62.9 deg, fast
+     - 72.5 deg, fast
      - extracted core
      - met
    * - autozero_phase_margin
      - margin in unity feedback through S_az
      - at least 55 deg
-     - 63.5 deg, fast
+     - 76.3 deg, fast
      - extracted core
      - met
    * - pump_mismatch
@@ -452,31 +459,31 @@ the others are those of the specification.
    * - increment_up
      - rise per eight UP pulses against 8 I t / C
      - within 5%
-     - 3.4%, fast, isel 0
+     - 2.8%, fast, isel 0
      - extracted core
      - met
    * - increment_down
      - fall per eight DN pulses against 8 I t / C
      - within 5%
-     - 3.6%, fast, isel 0
+     - 3.0%, fast, isel 0
      - extracted core
      - met
    * - supply_current
      - supply current while tracking
      - at most 200 uA
-     - 92.7 uA, typical
+     - 118.9 uA, typical
      - extracted core
      - met
    * - input_noise
      - input noise at 1 MHz, .noise estimate
      - at most 25 nV/rtHz (stretch)
-     - 46.6 nV/rtHz, fast
+     - 20.9 nV/rtHz, fast
      - extracted core
-     - missed
+     - met
    * - model_agreement
-     - model minus transistors, wake step
+     - model minus transistors, wake step at 0.4, 0.6 and 0.8 V
      - within 0.5 mV
-     - -0.027 mV, typical
+     - -0.133 to -0.079 mV, typical
      - model against extracted core
      - met
    * - sequencer_bench, sequencer_reset
@@ -488,7 +495,7 @@ the others are those of the specification.
    * - sequencer_routing, sequencer_slack_slow, sequencer_slack_fast
      - OpenROAD flow of the sequencer, 5% derate
      - no violation, no negative slack
-     - 0 violations, 0.294 ns slow, 0.124 ns fast
+     - 0 violations, 0.293 ns slow, 0.124 ns fast (hold)
      - routed layout
      - met
    * - phases_gap
@@ -518,13 +525,13 @@ the others are those of the specification.
    * - drift_rate
      - drift of the stored offset while tracking
      - within 3 mV/ms
-     - 1.57 mV/ms, fast
+     - 1.24 mV/ms, fast
      - extracted core
      - met
    * - pump_mismatch_3sigma
-     - up against down current over ten mismatch samples, 3 sigma
+     - up against down current over ten mismatch samples, 3 sigma, every current
      - within 3%
-     - 1.96%, slow, isel 1
+     - 2.92%, slow, isel 0
      - schematic
      - met
    * - pump_rout_up, pump_rout_down
@@ -534,86 +541,156 @@ the others are those of the specification.
      - schematic
      - met
    * - pump_disabled_leakage
-     - pump output current with pump_en low
+     - pump output current with pump_en low, every current
      - within 0.5 nA
-     - 21 pA, fast
+     - 25 pA, fast
      - schematic
      - met
    * - pump_idle_leakage
-     - enabled pump output current between pulses
+     - enabled pump output current between pulses, every current
      - within 0.5 nA
-     - 21 pA, fast
+     - 25 pA, fast
      - schematic
      - met
    * - x_leakage
-     - current into x at 0.40 V from the pump and the switches in TRACK
+     - current into x at 0.40 V from the pump and lf_autozero in TRACK, every current
      - within 40 pA
-     - 16.4 pA, fast
+     - 19.1 pA, fast, every isel
      - schematic
      - met
    * - pump_charge_up, pump_charge_down
-     - charge of the first and fourth 0.4 pC pulse of a train
+     - charge of the first and fourth 0.4 pC pulse of a train into a held output, every current
      - within 5%
-     - 1.5%, fast (UP), 1.2%, fast (DN)
+     - 1.6% fast (UP), 1.5% fast (DN), isel 2
      - schematic
      - met
    * - pump_memory_up, pump_memory_down
-     - fourth pulse of a train minus the first
+     - fourth pulse of a train minus the first, over I t, every current
      - within 1%
      - within 0.02%
      - schematic
      - met
    * - pump_offset
-     - net charge of simultaneous 2 ns UP and DN pulses over I
+     - net charge of simultaneous 2 ns UP and DN pulses over I, first and fourth pair, every current
      - within 0.2 ns
-     - -0.061 ns, fast
+     - -0.113 ns, fast, isel 2
      - schematic
      - met
    * - first_pulse
-     - 100 ns UP pulse one cycle after the enable against I t
+     - 100 ns UP pulse one cycle after the enable against I t, every current
      - within 5%
-     - 1.4%, fast
+     - 1.3%, fast
      - schematic
      - met
-   * - enable_step, enable_step_rsel1
-     - vctrl 9 us into TRACK minus the wake read, rsel 0 and 1
+   * - enable_step
+     - vctrl 9 us into TRACK minus the wake read, up and dn low
      - within 0.1 mV
-     - -0.068 mV, fast, 0.8 V
+     - -0.069 mV, fast, 0.8 V
+     - extracted core
+     - met
+   * - enable_step_rsel1
+     - enable_step with rsel = 1
+     - within 0.1 mV
+     - -0.047 mV, fast, 0.8 V
      - extracted core
      - met
    * - hold_droop_rsel1
      - hold_droop with rsel = 1
      - within 0.5 mV
-     - 0.10 mV at 0.4 V
+     - 0.068 mV at 0.4 V
      - extracted core
      - met
    * - wake_step_rsel1
      - wake step with rsel = 1, no mismatch
      - within 2 mV
-     - 0.58 mV, fast, 0.8 V
+     - 0.195 mV, fast, 0.8 V
      - extracted core
      - met
    * - hold_supply_current
-     - supply current in HOLD, 0.6 V held
+     - supply current of the IP in HOLD, 0.6 V held
      - reported
-     - 94.2 uA, fast
+     - 120.9 uA, fast
      - extracted core
      - reported
+   * - rezero_step
+     - largest step over three re-zero passes, 0.6 V held, no mismatch
+     - within 2 mV
+     - 0.195 mV, fast
+     - extracted core
+     - met
+   * - pump_mismatch_isel2
+     - up against down current at 1 uA, 0.35 to 0.45 V
+     - within 3%
+     - -0.28%, slow
+     - schematic
+     - met
+   * - increment_up_isel2
+     - rise per eight UP pulses at 1 uA and 2.6 MOhm
+     - within 5%
+     - 2.9%, fast
+     - extracted core
+     - met
+   * - increment_down_isel2
+     - fall per eight DN pulses at 1 uA and 2.6 MOhm
+     - within 5%
+     - 3.6%, fast
+     - extracted core
+     - met
+   * - opamp_gain_rsel2, opamp_gain_isel2
+     - op-amp DC gain with rsel = 2 at every isel, and with isel = 2 at rsel 0 and 1
+     - at least 66 dB
+     - 78.4 dB, fast, 0.4 V
+     - extracted core
+     - met
+   * - opamp_phase_margin_rsel2, opamp_phase_margin_isel2
+     - loop margin in TRACK, WAKE and with S_b closed, the same pairings
+     - at least 55 deg
+     - 72.5 deg, fast
+     - extracted core
+     - met
+   * - hold_droop_rsel2
+     - hold_droop in the third range
+     - within 0.5 mV
+     - 0.067 mV at 0.4 V
+     - extracted core
+     - met
+   * - wake_step_rsel2
+     - wake step in the third range, no mismatch
+     - within 2 mV
+     - 0.169 mV, fast, 0.8 V
+     - extracted core
+     - met
+   * - enable_step_rsel2
+     - enable_step in the third range
+     - within 0.1 mV
+     - -0.089 mV, fast, 0.8 V
+     - extracted core
+     - met
+   * - supply_current_isel2
+     - supply current while tracking in the third range
+     - at most 200 uA
+     - 118.9 uA, typical
+     - extracted core
+     - met
 
-Every row that gates is met in this run. input_noise is a stretch row and gates nothing.
+Every row is met in this run, the stretch rows input_noise and wake_step_stretch included.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, and its devices are silent in transient runs. The model therefore
 estimates the noise of the wake step from a .noise analysis of the op-amp in HOLD, as the noise that S_az
-samples at each of the two auto-zeros. One ``make budget`` run (2026-12-21, 17:45 UTC) gives 3 sigma of
-the wake step from that noise as 0.52 mV at typical, 0.44 mV at the slow corner and 0.60 mV at the fast
-corner, at every held level. Most of it is the op-amp's noise in the auto-zero bandwidth, because kT/C of
-C_az alone is 23 uV at typical.
+samples at each of the two auto-zeros. One ``make budget`` run (2026-12-21) gives 3 sigma of the wake step
+from that noise as 0.22 mV at typical, 0.18 mV at the slow corner and 0.27 mV at the fast corner, at every
+held level. Most of it is the op-amp's noise in the auto-zero bandwidth, because kT/C of C_az alone is
+13 uV at typical. The op-amp's input noise at 1 MHz is 16.0 to 20.9 nV/rtHz over the corners (row
+input_noise).
+
 The transient runs of the results are noiseless, so their wake-step figures do not contain this noise.
-Added to the worst transistor figure, 0.33 mV, the estimate stays inside the 2 mV of the specification
-but takes most of the 1 mV stretch limit.
+Added to the worst transistor figure, 0.20 mV, the estimate stays inside the 1 mV of the stretch limit.
+A transient with a seeded noise source at the op-amp's input (``make wake-noise``) reads a larger spread,
+because each reading of vctrl also carries the loop's noise; the README gives both estimates.
+
 
 Figures
 -------
@@ -628,8 +705,8 @@ Its points are the measured droop of t' at the fast corner after 50 us.
 
 .. image:: figures/hold_droop.png
 
-The loop figure gives the gain and phase of the open loop of the clock multiplier for the four
-pairings of isel and rsel, from the model with the nominal filter.
+The loop figure gives the gain and phase of the open loop of the clock multiplier for the three
+pairings with isel = rsel, from the model with the nominal filter.
 
 .. image:: figures/loop_gain.png
 

@@ -23,8 +23,9 @@ LEVELS = ("0p4", "0p6", "0p8")
 LEVEL_COLOURS = {0.4: "tab:purple", 0.6: "tab:orange", 0.8: "tab:brown"}
 
 # rows the figures read, with their units and corners
-UNITS = {"wake_step": "mV", "hold_droop": "mV", "pump_mismatch": "%", "increment_up": "%",
-         "increment_down": "%", "drift_rate": "mV/ms"}
+UNITS = {"wake_step": "mV", "hold_droop": "mV", "pump_mismatch": "%", "pump_mismatch_isel2": "%",
+         "increment_up": "%", "increment_down": "%", "increment_up_isel2": "%", "increment_down_isel2": "%",
+         "drift_rate": "mV/ms"}
 ROW_CORNERS = {"hold_droop": ("fast_1p32V_85C",)}
 SAMPLED_ROWS = {"wake_step"}
 STATISTIC = re.compile(r"^3sigma of (\d+) samples$")
@@ -159,8 +160,9 @@ def droop_points(rows):
 def mismatch_curves(rows):
     """{(corner, isel): [(vout, mismatch %)]}"""
     curves = {}
-    for (corner, isel, vout), values in by_params(rows, "pump_mismatch", ("isel", "vout")).items():
-        curves.setdefault((corner, int(isel)), []).append((vout, values[0]))
+    for name in ("pump_mismatch", "pump_mismatch_isel2"):
+        for (corner, isel, vout), values in by_params(rows, name, ("isel", "vout")).items():
+            curves.setdefault((corner, int(isel)), []).append((vout, values[0]))
     order = sorted(curves, key=lambda key: (CORNERS.index(key[0]) if key[0] in CORNERS else len(CORNERS), key))
     return {key: sorted(curves[key]) for key in order}
 
@@ -168,9 +170,10 @@ def mismatch_curves(rows):
 def increment_errors(rows):
     """{(direction, corner, isel): error %}"""
     errors = {}
-    for direction, name in (("up", "increment_up"), ("down", "increment_down")):
-        for (corner, isel), values in by_params(rows, name, ("isel",)).items():
-            errors[direction, corner, int(isel)] = values[0]
+    for direction in ("up", "down"):
+        for name in (f"increment_{direction}", f"increment_{direction}_isel2"):
+            for (corner, isel), values in by_params(rows, name, ("isel",)).items():
+                errors[direction, corner, int(isel)] = values[0]
     return errors
 
 

@@ -57,11 +57,14 @@ def test_row_points_keep_their_sign_and_parameters():
     curves = plots.mismatch_curves(rows)
     assert curves["typ_1p20V_25C", 0] == [(0.35, -0.25), (0.45, 0.5)]
     assert curves["typ_1p20V_25C", 1] == [(0.35, -0.125)]
+    assert curves["slow_1p08V_m40C", 2] == [(0.35, -0.5)]
     assert list(curves)[0][0] == "typ_1p20V_25C"
     errors = plots.increment_errors(rows)
     assert errors["down", "typ_1p20V_25C", 1] == 5.5
     assert errors["up", "fast_1p32V_85C", 0] == -4.0
     assert ("down", "typ_1p20V_25C", 0) not in errors
+    assert errors["down", "typ_1p20V_25C", 2] == -2.5
+    assert errors["up", "fast_1p32V_85C", 2] == -1.0
 
 
 def test_longest_track_takes_the_fastest_level_in_either_order(tmp_path):

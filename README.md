@@ -23,30 +23,30 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-The figures below come from the `signoff run signoff/azlf.toml` of one `.ci/run` on a clean clone of commit 0e6c8e6 (2026-12-21, started 17:55 UTC, on the circuits, benches and model of this release, with the sequencer co-simulated on Verilator). It covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma.
+The figures below come from the `signoff run signoff/azlf.toml` of one `.ci/run` on a clean clone of commit 24f01a3 (2026-12-21, started 22:03 UTC, on the circuits, benches and model of this release, with the sequencer co-simulated on Verilator). It covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma. The rows of the specification run at isel and rsel codes 0 and 1; the third range has rows of its own below.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.112 mV | (typical only) | extracted core | met |
-| function | the same at every corner | within 2 mV | 0.112 mV | 0.229 mV, fast | extracted core | met |
-| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 0.220 mV at 0.8 V | 0.327 mV, fast, 0.8 V | extracted core | met |
-| wake_step_stretch | the same | within 1 mV (stretch) | 0.220 mV | 0.327 mV | extracted core | met |
-| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -8.5 to 8.3 mV | -8.8 to 8.6 mV, slow | extracted core | reported |
-| offset_after_autozero | x minus vref in TRACK, 3 sigma | reported | 0.14 to 0.18 mV | 0.25 mV, fast | extracted core | reported |
-| hold_droop | change of t' over 50 us of HOLD, fast corner | within 0.5 mV | (fast only) | 0.10 mV at 0.4 V | extracted core | met |
-| opamp_gain | op-amp DC gain in the loop | at least 66 dB | 82.1 dB | 79.4 dB, slow, 0.8 V | extracted core | met |
-| opamp_phase_margin | loop margin in TRACK, WAKE and with S_b closed | at least 55 deg | 65.9 deg | 62.9 deg, fast | extracted core | met |
-| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 70.3 deg | 63.5 deg, fast | extracted core | met |
+| function_typical | wake step at 0.6 V, whole circuit with sequencer | within 2 mV | 0.058 mV | (typical only) | extracted core | met |
+| function | the same at every corner | within 2 mV | 0.058 mV | 0.109 mV, fast | extracted core | met |
+| wake_step | wake step after 50 us at 0.4, 0.6, 0.8 V, 3 sigma | within 2 mV | 0.169 mV at 0.8 V | 0.201 mV, fast, 0.8 V | extracted core | met |
+| wake_step_stretch | the same | within 1 mV (stretch) | 0.169 mV | 0.201 mV | extracted core | met |
+| offset_before_autozero | op-amp offset stored on C_az, 3 sigma | reported | -3.8 to 3.3 mV | -4.2 to 3.6 mV, fast and slow | extracted core | reported |
+| offset_after_autozero | x minus vref in TRACK, 3 sigma | reported | 0.02 to 0.06 mV | 0.063 mV, fast | extracted core | reported |
+| hold_droop | change of t' over 50 us of HOLD, fast corner | within 0.5 mV | (fast only) | 0.068 mV at 0.4 V | extracted core | met |
+| opamp_gain | op-amp DC gain in the loop | at least 66 dB | 81.4 dB | 78.4 dB, fast, 0.4 V | extracted core | met |
+| opamp_phase_margin | loop margin in TRACK, WAKE and with S_b closed | at least 55 deg | 80.3 deg | 72.5 deg, fast | extracted core | met |
+| autozero_phase_margin | margin in unity feedback through S_az | at least 55 deg | 93.2 deg | 76.3 deg, fast | extracted core | met |
 | pump_mismatch | up against down current, 0.35 to 0.45 V | within 3% | -0.04 to 0.14% | 0.43%, fast | schematic | met |
-| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 0.9 to 1.3% | 3.4%, fast, isel 0 | extracted core | met |
-| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 1.1 to 1.4% | 3.6%, fast, isel 0 | extracted core | met |
-| supply_current | supply current while tracking | at most 200 uA | 92.7 uA | (typical only) | extracted core | met |
-| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 41.5 nV/rtHz | 46.6 nV/rtHz, fast | extracted core | missed, gates nothing |
-| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.016 to -0.027 mV | (typical only) | model against extracted core | met |
+| increment_up | rise per eight UP pulses against 8 I t / C | within 5% | 1.5 to 1.8% | 2.8%, fast, isel 0 | extracted core | met |
+| increment_down | fall per eight DN pulses against 8 I t / C | within 5% | 1.7 to 1.9% | 3.0%, fast, isel 0 | extracted core | met |
+| supply_current | supply current while tracking | at most 200 uA | 118.9 uA | (typical only) | extracted core | met |
+| input_noise | input noise at 1 MHz, .noise estimate | at most 25 nV/rtHz (stretch) | 18.2 nV/rtHz | 20.9 nV/rtHz, fast | extracted core | met |
+| model_agreement | model minus transistors, wake step at 0.4, 0.6 and 0.8 V | within 0.5 mV | -0.133 to -0.079 mV | (typical only) | model against extracted core | met |
 | sequencer_bench, sequencer_reset | sequencer testbench in Icarus | 0 failures, 0 unknown outputs | 0, 0 | (no corner) | RTL | met |
-| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.294 ns slow, 0.124 ns fast (hold) | routed layout | met |
+| sequencer_routing, sequencer_slack_slow, sequencer_slack_fast | OpenROAD flow of the sequencer, 5% derate | no violation, no negative slack | 0 violations | 0.293 ns slow, 0.124 ns fast (hold) | routed layout | met |
 
-`signoff run signoff/opamp_core.toml` judges the drawn core alone. In the same CI run it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 79.5 to 85.5 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must. The core did not change here.
+`signoff run signoff/opamp_core.toml` judges the drawn core alone. In the same CI run it passed DRC and LVS, and its row core_gain (DC gain of the extracted core with a 3 pF load, outputs at 0.4, 0.6 and 0.8 V) reads 78.4 to 84.9 dB against at least 66 dB. Its planted fault, a pair drain via on the wrong strip, fails LVS as it must. The core was redrawn for low noise in this release (see Layout).
 
 The project adds rows of its own for the budgets of the architecture, from the same run:
 
@@ -56,23 +56,40 @@ The project adds rows of its own for the budgets of the architecture, from the s
 | phases_reset_bypass | S_b gate while a reset hits TRACK | at most 0.2 V | 0.1 mV | 0.1 mV | schematic | met |
 | switch_ron_az, switch_ron_x | on-resistance of S_az and S_x at 0.40 V | at most 10 kOhm | 1.9, 4.7 kOhm | 3.4, 9.1 kOhm, slow | schematic | met |
 | switch_ron_t | on-resistance of S_t over 0.4 to 0.8 V | at most 20 kOhm | 6.7 kOhm | 16.7 kOhm, slow | schematic | met |
-| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.55 mV/ms | 1.57 mV/ms, fast | extracted core | met |
-| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma | within 3% | -1.53 to 1.68% | 1.96%, slow, isel 1 | schematic | met |
+| drift_rate | drift of the stored offset while tracking | within 3 mV/ms | 0.36 mV/ms | 1.24 mV/ms, fast | extracted core | met |
+| pump_mismatch_3sigma | up against down current over ten mismatch samples, 3 sigma, every current | within 3% | -1.98 to 2.40% | 2.92%, slow, isel 0 | schematic | met |
 | pump_rout_up, pump_rout_down | output resistance at 16 uA with out at 0.40 V | at least 2 MOhm | 5.1, 12.8 MOhm | 2.9 MOhm, fast (UP) | schematic | met |
-| pump_disabled_leakage | pump output current with pump_en low | within 0.5 nA | 0.3 to 1.3 pA | 21 pA, fast | schematic | met |
-| pump_idle_leakage | enabled pump output current between pulses | within 0.5 nA | 0.3 to 1.3 pA | 21 pA, fast | schematic | met |
-| x_leakage | current into x at 0.40 V from the pump and lf_autozero in TRACK | within 40 pA | 0.6 pA | 16.4 pA, fast | schematic | met |
-| pump_charge_up, pump_charge_down | charge of the first and fourth 0.4 pC pulse of a train into a held output | within 5% | -0.03 to 0.41%, 0.11 to 0.34% | 1.5% fast (UP), 1.2% fast (DN) | schematic | met |
-| pump_memory_up, pump_memory_down | fourth pulse of a train minus the first, over I t | within 1% | within 0.02% | within 0.02% | schematic | met |
-| pump_offset | net charge of simultaneous 2 ns UP and DN pulses over I, first and fourth pair | within 0.2 ns | -0.03 to -0.003 ns | -0.061 ns, fast, isel 1 | schematic | met |
-| first_pulse | 100 ns UP pulse one cycle after the enable against I t | within 5% | 0.3% | 1.4%, fast | schematic | met |
-| enable_step | vctrl 9 us into TRACK minus the wake read, up and dn low | within 0.1 mV | -0.008 to -0.026 mV | -0.068 mV, fast, 0.8 V | extracted core | met |
-| enable_step_rsel1 | enable_step with rsel = 1 | within 0.1 mV | -0.009 to -0.011 mV | -0.042 mV, fast, 0.8 V | extracted core | met |
-| hold_droop_rsel1 | hold_droop with rsel = 1 | within 0.5 mV | (fast only) | 0.10 mV at 0.4 V | extracted core | met |
-| wake_step_rsel1 | wake step with rsel = 1, no mismatch | within 2 mV | 0.46 mV at 0.8 V | 0.58 mV, fast, 0.8 V | extracted core | met |
-| hold_supply_current | supply current of the IP in HOLD, 0.6 V held | reported | 92.9 uA | 94.2 uA, fast | extracted core | reported |
+| pump_disabled_leakage | pump output current with pump_en low, every current | within 0.5 nA | 0.4 to 1.6 pA | 25 pA, fast | schematic | met |
+| pump_idle_leakage | enabled pump output current between pulses, every current | within 0.5 nA | 0.4 to 1.6 pA | 25 pA, fast | schematic | met |
+| x_leakage | current into x at 0.40 V from the pump and lf_autozero in TRACK, every current | within 40 pA | 0.8 pA | 19.1 pA, fast, every isel | schematic | met |
+| pump_charge_up, pump_charge_down | charge of the first and fourth 0.4 pC pulse of a train into a held output, every current | within 5% | -0.03 to 0.62%, 0.10 to 0.34% | 1.6% fast (UP), 1.5% fast (DN), isel 2 | schematic | met |
+| pump_memory_up, pump_memory_down | fourth pulse of a train minus the first, over I t, every current | within 1% | within 0.01% | within 0.02% | schematic | met |
+| pump_offset | net charge of simultaneous 2 ns UP and DN pulses over I, first and fourth pair, every current | within 0.2 ns | -0.029 to 0.026 ns | -0.113 ns, fast, isel 2 | schematic | met |
+| first_pulse | 100 ns UP pulse one cycle after the enable against I t, every current | within 5% | 0.3 to 0.5% | 1.3%, fast | schematic | met |
+| enable_step | vctrl 9 us into TRACK minus the wake read, up and dn low | within 0.1 mV | -0.014 to -0.005 mV | -0.069 mV, fast, 0.8 V | extracted core | met |
+| enable_step_rsel1 | enable_step with rsel = 1 | within 0.1 mV | -0.011 to -0.009 mV | -0.047 mV, fast, 0.8 V | extracted core | met |
+| hold_droop_rsel1 | hold_droop with rsel = 1 | within 0.5 mV | (fast only) | 0.068 mV at 0.4 V | extracted core | met |
+| wake_step_rsel1 | wake step with rsel = 1, no mismatch | within 2 mV | 0.146 mV at 0.8 V | 0.195 mV, fast, 0.8 V | extracted core | met |
+| hold_supply_current | supply current of the IP in HOLD, 0.6 V held | reported | 119.2 uA | 120.9 uA, fast | extracted core | reported |
+| rezero_step | largest step over three re-zero passes, 0.6 V held, no mismatch | within 2 mV | 0.093 mV | 0.195 mV, fast | extracted core | met |
 
-The spec group of this sign-off run took 1,122 s on 8 cores and the whole `.ci/run` 1,278 s. Its three planted faults are each caught: the isel sink leg of the pump one source finger short, C_az drawn 7.3 um square instead of 73 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Both configurations end with SIGNOFF PASS, and signoff/pending lists nothing.
+The third range (isel = rsel = 2 unless the row says otherwise) has these rows of its own, on the limits of the locked rows of codes 0 and 1, from the same run:
+
+| Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|---|
+| pump_mismatch_isel2 | up against down current at 1 uA, 0.35 to 0.45 V | within 3% | 0.27 to 0.37% | -0.28%, slow | schematic | met |
+| increment_up_isel2 | rise per eight UP pulses at 1 uA and 2.6 MOhm | within 5% | 2.0% | 2.9%, fast | extracted core | met |
+| increment_down_isel2 | fall per eight DN pulses at 1 uA and 2.6 MOhm | within 5% | 1.9% | 3.6%, fast | extracted core | met |
+| opamp_gain_rsel2, opamp_gain_isel2 | op-amp DC gain with rsel = 2 at every isel, and with isel = 2 at rsel 0 and 1 | at least 66 dB | 81.4 dB | 78.4 dB, fast, 0.4 V | extracted core | met |
+| opamp_phase_margin_rsel2, opamp_phase_margin_isel2 | loop margin in TRACK, WAKE and with S_b closed, the same pairings | at least 55 deg | 80.3 deg | 72.5 deg, fast | extracted core | met |
+| hold_droop_rsel2 | hold_droop in the third range | within 0.5 mV | (fast only) | 0.067 mV at 0.4 V | extracted core | met |
+| wake_step_rsel2 | wake step in the third range, no mismatch | within 2 mV | 0.123 mV at 0.8 V | 0.169 mV, fast, 0.8 V | extracted core | met |
+| enable_step_rsel2 | enable_step in the third range | within 0.1 mV | -0.005 to 0.044 mV | -0.089 mV, fast, 0.8 V | extracted core | met |
+| supply_current_isel2 | supply current while tracking in the third range | at most 200 uA | 118.9 uA | (typical only) | extracted core | met |
+
+The rows pump_mismatch_3sigma, pump_charge, pump_memory, pump_offset, first_pulse, x_leakage and both leakage rows above run at isel 0, 1 and 2. At isel = 2 alone pump_mismatch_3sigma reads -2.65 to 2.68% at the fast corner, and pump_offset -0.113 to 0.052 ns at the fast corner.
+
+The spec group of this sign-off run took 1,509 s on 8 cores and the whole `.ci/run` 1,641 s. Its three planted faults are each caught: the isel sink leg of the pump one source finger short, C_az drawn 8 um square instead of 126.5 um, and a decode slip in the sequencer. signoff/opamp_core.toml catches the fourth, a pair drain via on the wrong strip. Both configurations end with SIGNOFF PASS, and signoff/pending lists nothing.
 
 ## Model
 
@@ -181,15 +198,15 @@ rezero passes a two-flop synchroniser, as sleep does. A 4-bit counter counts the
 
 With rezero low the sequencer behaves cycle for cycle as without the mode. The sequencer testbench checks every case above against its own phase model, with sleep, reset and a stopped clock in every phase of a re-zero pass, and times three passes from the outputs alone.
 
-The rezero testbench tracks with rezero high and up and dn low through three passes. It reads the step of each pass as the wake testbench reads the wake step: vctrl 10 ns before TRACK returns minus vctrl 10 ns before PUMP_OFF. The row rezero_step takes the largest of the three, at 0.6 V held, without mismatch. The figures below come from `signoff sim signoff/azlf.toml rezero --samples 0` at each corner (2026-12-21, 0.6 V held, extracted op-amp core), and the three passes of each run agree within 0.001 mV.
+The rezero testbench tracks with rezero high and up and dn low through three passes. It reads the step of each pass as the wake testbench reads the wake step: vctrl 10 ns before TRACK returns minus vctrl 10 ns before PUMP_OFF. The row rezero_step takes the largest of the three, at 0.6 V held, without mismatch. The figures below come from the CI run of the Results (extracted op-amp core).
 
-| Corner | Step of each pass | Change of vctrl over the TRACK between passes |
-|---|---|---|
-| typ_1p20V_25C | 0.159 mV | -0.084 mV |
-| slow_1p08V_m40C | 0.112 mV | -0.030 mV |
-| fast_1p32V_85C | 0.315 mV | -0.307 mV |
+| Corner | Largest step of three passes |
+|---|---|
+| typ_1p20V_25C | 0.093 mV |
+| slow_1p08V_m40C | 0.070 mV |
+| fast_1p32V_85C | 0.195 mV |
 
-A pass also gives back the drift of the 16 cycles of TRACK before it, so the step is largest at the fast corner, where the drift is fastest. With up and dn low, vctrl moves the other way in TRACK, and the net change over a pass and the TRACK after it is 0.08 mV or less (slow corner), which the phase detector corrects in a closed loop.
+A pass also gives back the drift of the 16 cycles of TRACK before it, so the step is largest at the fast corner, where the drift is fastest. With up and dn low, vctrl moves the other way in TRACK, which the phase detector corrects in a closed loop.
 
 ## Using the filter
 
@@ -213,17 +230,17 @@ The filter places these requirements on the multiplier around it:
 
 | Corner | Drift | Longest TRACK for 0.3 mV |
 |---|---|---|
-| typ_1p20V_25C | 0.55 mV/ms | 550 us |
-| slow_1p08V_m40C | 0.20 mV/ms | 1,500 us |
-| fast_1p32V_85C | 1.57 mV/ms | 190 us |
+| typ_1p20V_25C | 0.36 mV/ms | 830 us |
+| slow_1p08V_m40C | 0.11 mV/ms | 2,700 us |
+| fast_1p32V_85C | 1.24 mV/ms | 240 us |
 
 The IP draws the same supply current in HOLD as in TRACK, because every leg of the pump steers its current in every phase. The TRACK figures come from the current testbench (the typical one from the CI run of the Results, slow and fast from `signoff sim signoff/azlf.toml current` at those corners, 2026-12-21), the HOLD figures from the row hold_supply_current of the CI run, all with the extracted op-amp core and the bias reference included.
 
 | Corner | TRACK | HOLD |
 |---|---|---|
-| typ_1p20V_25C | 92.7 uA | 92.9 uA |
-| slow_1p08V_m40C | 91.6 uA | 91.9 uA |
-| fast_1p32V_85C | 94.0 uA | 94.2 uA |
+| typ_1p20V_25C | 118.9 uA | 119.2 uA |
+| slow_1p08V_m40C | 117.2 uA | 117.6 uA |
+| fast_1p32V_85C | 120.7 uA | 120.9 uA |
 
 ## Design choices
 
