@@ -375,8 +375,9 @@ signoff/azlf.toml`` runs it at every landing.
      - moderate
      - With live gate lines every leg steers its current in every phase, 32 uA more than the plan counted at
        4 uA, and the noise work needs more.
-     - Every leg stays live. The IP draws 92.7 uA while tracking at typical, within the 125 uA that the
-       steered pump and the noise work share.
+     - Every leg stays live. The IP draws 118.9 uA while tracking at typical, with the 1 uA leg of the third
+       range and the op-amp's 24 uA more for low noise, within the 125 uA that the steered pump and the
+       noise work share.
      - supply_current (CI), hold_supply_current (CI).
    * - S4
      - minor

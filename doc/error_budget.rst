@@ -7,8 +7,8 @@ at the same corner on the same netlists as the sign-off: the extracted op-amp co
 other cells. The transistor figure beside each row is the whole circuit with its sequencer (the wake
 testbench, nominal, no mismatch), run by the same command. Both come from ``make budget``, which runs
 ``signoff sim signoff/azlf.toml model`` at each corner. The table below comes from one ``make budget``
-run on 2026-12-21 (17:45 UTC) on the circuits of this release, with the steered pump, S_x without a
-dummy and the sequencer co-simulated on Verilator.
+run on 2026-12-21 (22:48 UTC) on the circuits of this release, with the low-noise op-amp core, the
+third range and the sequencer co-simulated on Verilator.
 
 How the terms arise
 -------------------
@@ -64,17 +64,18 @@ corner.
 Reading the budget
 ------------------
 
-Injection grows with the held level, because S_t opens at hold entry with its NMOS and PMOS unequally
-driven, and it dominates at 0.8 V. The residual offset and the drift stay between 3 and 39 uV at every
-corner. Droop grows at the fast corner and 85 C, where it is largest with 0.4 V held (0.13 mV), and the
-pump's leakage stays under 4 uV since the pump steers sources that never switch. Every term lies far
-inside the specification's 2 mV.
+Injection is the largest deterministic term, and it changes with the held level, because S_t opens at
+hold entry with its NMOS and PMOS unequally driven: from -0.16 mV at 0.4 V to +0.06 mV at 0.8 V at
+typical. The other terms stay under 0.1 mV, and droop is largest at the fast corner and 85 C with 0.4 V
+held.
 
-The model is within 0.027 mV of the transistors at typical and fast, and up to 0.054 mV below them at the
-slow corner with 0.8 V held, where S_t and S_r conduct least. That remainder grows with the held level and
-is not explained yet.
+The model reads 0.08 to 0.15 mV below the transistors at typical and fast, and up to 0.40 mV below them
+at the slow corner with 0.8 V held. Before the low-noise core and the third range the gap was 0.054 mV at
+most. It lies in the injection term and is not explained yet (design note Model: the slow corner after
+the noise work).
 
-The noise estimate, 0.44 to 0.60 mV at 3 sigma, is larger than any deterministic term. It stays inside the
-specification's 2 mV together with the worst transistor figure, but it would take most of the 1 mV
-stretch limit. Mismatch adds little to the wake step (compare the wake_step row with the nominal figures
-above), because the offset that mismatch creates is what auto-zero removes.
+The noise estimate, 0.18 to 0.27 mV at 3 sigma, is as large as the injection. Together with the worst
+transistor figure it stays inside the 1 mV stretch limit. A transient with a seeded noise source at the
+op-amp's input reads about twice the estimate at typical (``make wake-noise``, 0.50 mV at 3 sigma),
+because the two readings of vctrl carry the loop's noise as well. Mismatch adds little to the wake step
+(compare the wake_step row with the nominal figures above), because the offset that mismatch creates is what auto-zero removes.

@@ -97,13 +97,13 @@ model/wake.py gives the wake step as the sum of its causes, from block simulatio
 
 | Corner | Model at 0.4, 0.6, 0.8 V | Transistors at 0.4, 0.6, 0.8 V | Noise, 3 sigma (estimate) |
 |---|---|---|---|
-| typ_1p20V_25C | -0.075, 0.036, 0.240 mV | 0.012, 0.097, 0.211 mV | 0.22 mV |
-| slow_1p08V_m40C | -0.003, -0.135, -0.135 mV | 0.029, 0.087, 0.159 mV | 0.18 mV |
-| fast_1p32V_85C | -0.021, 0.119, 0.311 mV | 0.092, 0.182, 0.294 mV | 0.27 mV |
+| typ_1p20V_25C | -0.142, -0.076, 0.067 mV | -0.011, 0.058, 0.146 mV | 0.22 mV |
+| slow_1p08V_m40C | -0.064, -0.203, -0.291 mV | 0.012, 0.058, 0.112 mV | 0.18 mV |
+| fast_1p32V_85C | -0.118, -0.027, 0.102 mV | 0.036, 0.108, 0.196 mV | 0.27 mV |
 
-Both columns come from one `make budget` run on the circuits of this release (2026-12-21, 21:25 UTC). The transistor figures are nominal, without mismatch. The model follows the transistors within 0.11 mV at the typical and fast corners, but at the slow corner it reads up to 0.29 mV low at 0.8 V, where it read 0.054 mV low with the op-amp before the noise work. The gap lies in the model's injection term, which moved with the new core while the transistor steps did not, and its cause is not found yet (design note Model: the slow corner after the noise work). Only the typical corner is a row (model_agreement). The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
+Both columns come from one `make budget` run on the circuits of this release (2026-12-21, 22:48 UTC). The transistor figures are nominal, without mismatch. The model reads 0.08 to 0.15 mV below the transistors at the typical and fast corners, and up to 0.40 mV below them at the slow corner with 0.8 V held, where it read 0.054 mV low before the noise work and the third range. The gap lies in the model's injection term, which moved with the new core and with S_b's narrower PMOS while the transistor steps did not, and its cause is not found yet (design note Model: the slow corner after the noise work). Only the typical corner is a row (model_agreement). The noise column is an estimate: the integrated noise on n in HOLD from .noise, which S_az samples at each of the two auto-zeros that a wake step spans. ngspice's transient runs are noiseless, so no wake row contains it.
 
-`make wake-noise JOBS=3` (outside CI) sets a transient beside the noise column. wake_noise/netlist.py writes copies of lf_core, lf_top and the wake testbench into build/wake_noise/netlist, in which a source in series with vref feeds the op-amp's inp, and the command bench wake_noise/bench.py draws that source for each seed as a PWL of 10 ns steps, shaped to the input-referred density table of a .noise run at the same corner (the op-amp in unity feedback through S_az and C_az, driven in series with inp). The source covers 9.6 kHz to 50 MHz, twelve times the auto-zero loop's 4.0 MHz bandwidth. Above that bandwidth the table rises, because noise that reaches n from outside the op-amp's input is referred through a falling gain, so most of the source's 0.83 mV rms lies where the op-amp passes little. At typ_1p20V_25C with 0.6 V held, ten seeds give a transient 3 sigma of 1.03 mV against 0.52 mV from the model, and their mean lies 0.09 mV below the noiseless step of 0.112 mV (seed 1 at zero density), within the 0.11 mV standard error of the mean. Both are estimates, from the `make wake-noise` run of 2026-12-21 on the extracted core, tabulated in doc/noise_transient_table.rst. The transient reads twice the model, because each of the two readings of vctrl also carries the op-amp's noise through the closed loop (design note Model: noise at the reads of the wake step).
+`make wake-noise JOBS=3` (outside CI) sets a transient beside the noise column. wake_noise/netlist.py writes copies of lf_core, lf_top and the wake testbench into build/wake_noise/netlist, in which a source in series with vref feeds the op-amp's inp, and the command bench wake_noise/bench.py draws that source for each seed as a PWL of 10 ns steps, shaped to the input-referred density table of a .noise run at the same corner (the op-amp in unity feedback through S_az and C_az, driven in series with inp). The source covers 9.6 kHz to 50 MHz, about fourteen times the auto-zero loop's 3.6 MHz bandwidth, and its rms at inp is 195 uV (seed 1). Above that bandwidth the table rises, because noise that reaches n from outside the op-amp's input is referred through a falling gain. At typ_1p20V_25C with 0.6 V held, ten seeds give a transient 3 sigma of 0.50 mV against 0.22 mV from the model, and their mean lies 0.03 mV below the noiseless step of 0.058 mV (seed 1 at zero density). Both are estimates, from the `make wake-noise` run of 2026-12-21 on commit 12a7a1f with the extracted core, tabulated in doc/noise_transient_table.rst. The transient reads about twice the model, because each of the two readings of vctrl also carries the op-amp's noise through the closed loop (design note Model: noise at the reads of the wake step).
 
 model/loop_margin.py gives the phase and gain margins of the sampled multiplier loop for every pairing of isel and rsel, with R_z, C_I and C_p measured at res and cap wcs, typ and bcs. The datasheet (doc/datasheet.rst) tabulates them, with the main curves that doc/plots.py draws from a sign-off run.
 
