@@ -17,6 +17,8 @@ The PMOS cascode is 0.15 by 0.3 um, the unit's length at the narrowest width. It
 | pump_offset, 0.35 to 0.45 V | -0.014 to +0.026 ns | -0.074 to -0.070 ns | -0.113 to +0.052 ns |
 | pump_mismatch_3sigma, 0.35 and 0.45 V | | -2.21 to +2.03% | |
 
+The CI run of commit 24f01a3 reads -0.28 to +0.37% of nominal mismatch, -2.65 to +2.68% at 3 sigma and -0.113 to +0.052 ns of pump_offset at isel = 2 over the three corners.
+
 ## R_z of four quarters
 
 R_z is four rppd segments of 2500 squares (650 kOhm each), and codes 0 and 1 close a switch from the second or the first tap to t'. The testbench decks that preset the middle of R_z by .ic now preset only its ends, because the increment testbench, which runs with KLU, stopped with "doAnalyses: out of memory" on an .ic at the node between the third and fourth quarter. The chain takes its level from its ends at the operating point.
