@@ -478,6 +478,43 @@ module lf_sequencer_tb;
                  failures() - failures_before, unknown_outputs - unknown_before);
     endtask
 
+    // Drive random rezero, sleep, reset and clock stops
+    // Each cycle draws a choice below scale, and each kind of event takes the
+    // choices below its bound, in the order of the bounds.
+    task automatic drive_random(input int cycles, input int scale, input int rezero_below,
+                                input int sleep_below, input int pulse_below, input int reset_below,
+                                input int stop_below);
+        int      choice;
+        realtime offset;
+
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            next_rise();
+            choice = $urandom(seed) % scale;
+            offset = 1 + $urandom(seed) % 6248;
+            after_rise(offset);
+            if (choice < rezero_below) begin
+                set_rezero(!rezero);
+            end else if (choice < sleep_below) begin
+                set_sleep(!sleep);
+            end else if (choice < pulse_below) begin
+                set_sleep(!sleep);
+                pause_until($realtime + 1 + $urandom(seed) % 6200);
+                set_sleep(!sleep);
+            end else if (choice < reset_below) begin
+                set_reset(1'b0);
+                pause_until($realtime + 1 + $urandom(seed) % 12500);
+                set_reset(1'b1);
+            end else if (choice < stop_below) begin
+                stop_clock();
+                pause_until($realtime + PERIOD + $urandom(seed) % 12500);
+                if ($urandom(seed) % 2)
+                    set_sleep(!sleep);
+                pause_until($realtime + 1 + $urandom(seed) % 6250);
+                start_clock();
+            end
+        end
+    endtask
+
     logic [1:0] phases [4] = '{TRACK, PUMP_OFF, HOLD, WAKE};
     real        offsets [4] = '{10.0, 2000.0, 3200.0, 6240.0};
     real        pulse_offsets [4] = '{10.0, 3000.0, 3200.0, 6100.0};
@@ -485,9 +522,7 @@ module lf_sequencer_tb;
     real        reset_offsets [4] = '{700.0, 2000.0, 4000.0, 6000.0};
 
     initial begin
-        int         choice;
         int         cycles;
-        realtime    offset;
         string      group;
         logic [7:0] sequence_seen;
 
@@ -735,30 +770,7 @@ module lf_sequencer_tb;
         holds = 0;
         resets = 0;
         stops = 0;
-        for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
-            next_rise();
-            choice = $urandom(seed) % 100;
-            offset = 1 + $urandom(seed) % 6248;
-            after_rise(offset);
-            if (choice < 20) begin
-                set_sleep(!sleep);
-            end else if (choice < 26) begin
-                set_sleep(!sleep);
-                pause_until($realtime + 1 + $urandom(seed) % 6200);
-                set_sleep(!sleep);
-            end else if (choice < 27) begin
-                set_reset(1'b0);
-                pause_until($realtime + 1 + $urandom(seed) % 12500);
-                set_reset(1'b1);
-            end else if (choice < 28) begin
-                stop_clock();
-                pause_until($realtime + PERIOD + $urandom(seed) % 12500);
-                if ($urandom(seed) % 2)
-                    set_sleep(!sleep);
-                pause_until($realtime + 1 + $urandom(seed) % 6250);
-                start_clock();
-            end
-        end
+        drive_random(RANDOM_CYCLES, 100, 0, 20, 26, 27, 28);
         settle();
         $display("  %0d cycles with %0d passes through HOLD, %0d resets and %0d clock stops",
                  RANDOM_CYCLES, holds, resets, stops);
@@ -773,32 +785,7 @@ module lf_sequencer_tb;
         passes = 0;
         resets = 0;
         stops = 0;
-        for (int cycle = 0; cycle < REZERO_RANDOM_CYCLES; cycle++) begin
-            next_rise();
-            choice = $urandom(seed) % 1000;
-            offset = 1 + $urandom(seed) % 6248;
-            after_rise(offset);
-            if (choice < 20) begin
-                set_rezero(!rezero);
-            end else if (choice < 35) begin
-                set_sleep(!sleep);
-            end else if (choice < 45) begin
-                set_sleep(!sleep);
-                pause_until($realtime + 1 + $urandom(seed) % 6200);
-                set_sleep(!sleep);
-            end else if (choice < 48) begin
-                set_reset(1'b0);
-                pause_until($realtime + 1 + $urandom(seed) % 12500);
-                set_reset(1'b1);
-            end else if (choice < 51) begin
-                stop_clock();
-                pause_until($realtime + PERIOD + $urandom(seed) % 12500);
-                if ($urandom(seed) % 2)
-                    set_sleep(!sleep);
-                pause_until($realtime + 1 + $urandom(seed) % 6250);
-                start_clock();
-            end
-        end
+        drive_random(REZERO_RANDOM_CYCLES, 1000, 20, 35, 45, 48, 51);
         settle();
         $display("  %0d cycles with %0d passes through HOLD, %0d of them re-zero passes, %0d resets and %0d clock stops",
                  REZERO_RANDOM_CYCLES, holds, passes, resets, stops);
