@@ -220,25 +220,21 @@ def test_generated_netlists(tmp_path):
     assert "vref_amp" in body and ".subckt lf_opamp_core" not in body and ".subckt lf_sequencer_ams" in body
 
 
-@pytest.mark.parametrize("old, new", [
-    ("xamp vdd vss vref n vout iop lf_opamp_core", "xamp vdd vss n vref vout iop lf_opamp_core"),
-    ("xamp vdd vss vref n vout iop lf_opamp_core", "xamp vdd vss vref n vout iop lf_opamp_core\n"
-                                                   "xamp2 vdd vss vref n vout iop lf_opamp_core"),
-    ("xamp vdd vss vref n vout iop lf_opamp_core", "rshort vref n 1"),
-    ("rfb vout n 1k", "rfb vout vref_amp 1k"),
-], ids=["inp elsewhere", "two op-amps", "no op-amp", "node taken"])
-def test_bad_core_fails(tmp_path, old, new):
+@pytest.mark.parametrize("relative, old, new", [
+    ("cells/lf_core.spice", "xamp vdd vss vref n vout iop lf_opamp_core", "xamp vdd vss n vref vout iop lf_opamp_core"),
+    ("cells/lf_core.spice", "xamp vdd vss vref n vout iop lf_opamp_core",
+     "xamp vdd vss vref n vout iop lf_opamp_core\nxamp2 vdd vss vref n vout iop lf_opamp_core"),
+    ("cells/lf_core.spice", "xamp vdd vss vref n vout iop lf_opamp_core", "rshort vref n 1"),
+    ("cells/lf_core.spice", "rfb vout n 1k", "rfb vout vref_amp 1k"),
+    ("benches/wake.sp", ".tran 5n 103.8u 0 100n", ".op"),
+    ("cells/lf_opamp_core.spice", " inp ", " in_p "),
+], ids=["inp elsewhere", "two op-amps", "no op-amp", "node taken", "deck without tran", "op-amp without inp"])
+def test_bad_source_fails(tmp_path, relative, old, new):
     root = copy_root(tmp_path)
-    path = root / "cells" / "lf_core.spice"
-    path.write_text(path.read_text().replace(old, new))
-    with pytest.raises(netlist.NetlistError):
-        netlist.generate(root, tmp_path / "out")
-
-
-def test_deck_without_tran_fails(tmp_path):
-    root = copy_root(tmp_path)
-    path = root / "benches" / "wake.sp"
-    path.write_text(path.read_text().replace(".tran 5n 103.8u 0 100n", ".op"))
+    path = root / relative
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
     with pytest.raises(netlist.NetlistError):
         netlist.generate(root, tmp_path / "out")
 
@@ -246,14 +242,6 @@ def test_deck_without_tran_fails(tmp_path):
 def test_missing_source_file_fails(tmp_path):
     root = copy_root(tmp_path)
     (root / "cells" / "lf_top.spice").unlink()
-    with pytest.raises(netlist.NetlistError):
-        netlist.generate(root, tmp_path / "out")
-
-
-def test_opamp_without_inp_fails(tmp_path):
-    root = copy_root(tmp_path)
-    path = root / "cells" / "lf_opamp_core.spice"
-    path.write_text(path.read_text().replace(" inp ", " in_p "))
     with pytest.raises(netlist.NetlistError):
         netlist.generate(root, tmp_path / "out")
 
