@@ -58,7 +58,7 @@ cosc2 vctrl2 0 0.5p
 .ic v(vctrl1)=0.45 v(xup.tp)=0.45 v(xup.xfilt.ci)=0.45 v(xup.x)=0.4 v(xup.n)=0.4 v(xup.vout)=0.4
 .ic v(vctrl2)=0.75 v(xdn.tp)=0.75 v(xdn.xfilt.ci)=0.75 v(xdn.x)=0.4 v(xdn.n)=0.4 v(xdn.vout)=0.4
 
-* feedback capacitance copy, S_r and S_b closed and R_z at its shortest, so that C_I charges within 4 us
+* feedback capacitance copy, S_r and S_b closed and R_z at its shortest, so that C_I charges with a time constant of about 4 us
 * Its switch gates run from the bench supply, so that its step current carries nothing of the IP.
 vcx cx 0 0.4
 vct ct 0 pwl(0 0.5 1u 0.5 1.01u 0.6)
