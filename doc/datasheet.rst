@@ -163,8 +163,11 @@ of codes 0 and 1, which shorts two or three of the four quarters of R_z. One cyc
 after S_b has opened. The pump's bias lines stay live while it is disabled, and its enable gates only the
 switch decode, so enabling it moves no line. Sleep also gates the
 pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped
-reference. Both return on the second rising edge of clk_ref after sleep falls, so ready never rises while
-the pump is off or between reference edges.
+reference. Both return on a rising edge of clk_ref that enters or stays in TRACK: after a sleep that has
+passed the two-flop synchroniser of sleep, on the edge that enters TRACK, which is the fourth after sleep
+falls at the earliest (two synchroniser edges, then WAKE, then TRACK), and after a pulse too short for the
+synchroniser, on the second at the earliest. So ready never rises while the pump is off or between
+reference edges.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +381,10 @@ of this release, with the sequencer co-simulated on Verilator. The run covers th
 minus three sigma. The source says whether a figure rests on the extracted op-amp core or on the
 schematic alone. Rows marked stretch gate nothing. The rows from phases_gap on are the project's own, and
 the others are those of the specification. The rows whose names end in rsel2 or isel2 judge the third
-range on the limits of the locked rows.
+range on the limits of the locked rows. Every wake-step figure is vctrl 10 ns before TRACK returns minus
+vctrl 10 ns before HOLD begins. The definition's instant, one reference cycle after S_t closes, falls just
+after S_b opens and the pump is enabled at TRACK entry, and the transient that those edges start on vctrl
+is not in these figures.
 
 .. list-table::
    :header-rows: 1

@@ -7,9 +7,10 @@ C5) after the first circuits existed, a review of the first cut added four (W1 t
 changed wake sequence against the specification and the plan added three (D1 to D3), a reading of
 the changed sequencer outputs added two (E1 and E2), a review of the built specification added seven
 (P1 to P7), a review of the plan beyond the specification added five (N1 to N5), a review of the pump
-after its inner nodes were parked added six (Q1 to Q6) and a review of the steered pump's plan added five
-(S1 to S5). Each finding below is a failing case that the plan had, with the fix
-that the design carries and the run that covers it in this project. "CI" means that ``signoff run
+after its inner nodes were parked added six (Q1 to Q6), a review of the steered pump's plan added five
+(S1 to S5) and a reading of the documents against the benches and the RTL added one (T1). Each finding
+below is a failing case that the plan or its documents had, with the fix that the design carries and the
+run that covers it in this project. "CI" means that ``signoff run
 signoff/azlf.toml`` runs it at every landing.
 
 .. list-table::
@@ -396,3 +397,9 @@ signoff/azlf.toml`` runs it at every landing.
      - pump_offset (CI) at isel = 2, where the 1 uA leg keeps the unit leg's 0.5 um UP switches and a 0.15
        by 0.3 um DN cascode (design note on the 1 uA leg), and at the five crossings (the pump benches of
        crossings/azlf_crossings.toml at isel = 2 through signoff sim): -0.153 to +0.123 ns.
+   * - T1
+     - minor
+     - The documents implied that the wake-step figures contain the transient of TRACK entry, and gave the
+       return of ready after sleep as the second edge.
+     - Results and Model name the read instants; Operation gives the edge that enters TRACK.
+     - None: documents only.

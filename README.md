@@ -23,7 +23,7 @@ This IP is the charge pump and active loop filter of a duty-cycled clock multipl
 
 ## Results
 
-The figures below come from the `signoff run signoff/azlf.toml` of one `.ci/run` on a clean clone of commit 24f01a3 (2026-12-21, started 22:03 UTC, on the circuits, benches and model of this release, with the sequencer co-simulated on Verilator). It covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma. The rows of the specification run at isel and rsel codes 0 and 1; the third range has rows of its own below.
+The figures below come from the `signoff run signoff/azlf.toml` of one `.ci/run` on a clean clone of commit 24f01a3 (2026-12-21, started 22:03 UTC, on the circuits, benches and model of this release, with the sequencer co-simulated on Verilator). It covers the three corners of the locked limits: typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_m40C (ss, 1.08 V, -40 C, passives wcs) and fast_1p32V_85C (ff, 1.32 V, 85 C, passives bcs). The op-amp core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only). The other cells are simulated from their schematics with estimated wire loads, so the column Netlist says "extracted core" where a figure rests on the drawn core. Rows with samples use ten fixed-seed mismatch samples and judge the mean plus and minus three sigma. The rows of the specification run at isel and rsel codes 0 and 1; the third range has rows of its own below. Every wake-step figure is vctrl 10 ns before TRACK returns minus vctrl 10 ns before HOLD begins. The definition's instant, one reference cycle after S_t closes, falls just after S_b opens and the pump is enabled at TRACK entry, and the transient that those edges start on vctrl is not in these figures.
 
 | Row | Figure | Limit | Typical | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The spec group of this sign-off run took 1,509 s on 8 cores and the whole `.ci/r
 
 ## Model
 
-model/wake.py gives the wake step as the sum of its causes, from block simulations that the model bench (`python3 -m model.bench`, the command bench model) runs at the corner on the same netlists: the op-amp's input error against its output level, the step that S_az leaves on n, the capacitances of the switch network, the leakage into t, the C_I island, x and n, the islands after a hold entry with the real op-amp, and the charge that the switches put on x at wake with x held by an ideal integrator. The bench then runs the whole circuit's wake testbench at 0.4, 0.6 and 0.8 V and prints the model minus the transistors. doc/error_budget.rst splits the wake step among its terms at every corner and level (`make budget`).
+model/wake.py gives the wake step as the sum of its causes, from block simulations that the model bench (`python3 -m model.bench`, the command bench model) runs at the corner on the same netlists: the op-amp's input error against its output level, the step that S_az leaves on n, the capacitances of the switch network, the leakage into t, the C_I island, x and n, the islands after a hold entry with the real op-amp, and the charge that the switches put on x at wake with x held by an ideal integrator. The bench then runs the whole circuit's wake testbench at 0.4, 0.6 and 0.8 V and prints the model minus the transistors. The model gives the step at the wake testbench's instants (see Results), so neither column of the table below, nor the row model_agreement, contains the transient that S_b's opening and the pump enable start at TRACK entry. doc/error_budget.rst splits the wake step among its terms at every corner and level (`make budget`).
 
 | Corner | Model at 0.4, 0.6, 0.8 V | Transistors at 0.4, 0.6, 0.8 V | Noise, 3 sigma (estimate) |
 |---|---|---|---|
@@ -175,7 +175,7 @@ In TRACK the op-amp, with C_az in series with its inverting input, integrates th
 | HOLD | 11 | off | off | off | off | on | on | 0 (1 in a re-zero pass) |
 | WAKE | 10 | off | off, on after half a cycle | as S_r | on | off | off | 0 (1 in a re-zero pass) |
 
-Sleep also cuts the pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped reference. They return on the second rising edge of clk_ref after sleep falls, never between edges. ready rises only together with the pump enable, so the phase detector leaves reset exactly when the pump is enabled and in step with the reference, also when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
+Sleep also cuts the pump enable and ready at once, so no pulse reaches the filter once sleep is high, even with a stopped reference. They return on a rising edge of clk_ref that enters or stays in TRACK, never between edges: after a sleep that has passed the two-flop synchroniser of sleep, on the edge that enters TRACK, which is the fourth after sleep falls at the earliest (two synchroniser edges, then WAKE, then TRACK), and after a pulse too short for the synchroniser, on the second at the earliest. ready rises only together with the pump enable, so the phase detector leaves reset exactly when the pump is enabled and in step with the reference, also when sleep arrives too late in HOLD or WAKE to stop the next TRACK.
 
 ## Re-zero mode
 
