@@ -399,7 +399,7 @@ signoff/azlf.toml`` runs it at every landing.
        crossings/azlf_crossings.toml at isel = 2 through signoff sim): -0.153 to +0.123 ns.
    * - T1
      - minor
-     - The documents implied that the wake-step figures contain the transient of TRACK entry, and gave the
-       return of ready after sleep as the second edge.
-     - Results and Model name the read instants; Operation gives the edge that enters TRACK.
-     - None: documents only.
+     - The documents implied that the wake figures contain the TRACK-entry transient, and gave the second
+       edge for ready after sleep.
+     - Results and Model name the read instants; Operation, the edge entering TRACK.
+     - sequencer_bench (CI), against its phase model.
